@@ -1,0 +1,43 @@
+# tetcap
+
+PYTHON ?= python3
+CONFIG := signoff/tetcap.toml
+CORNER ?= tt
+BENCH ?= measure
+RTL := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv rtl/tetcap_logic.sv
+
+.PHONY: all logic test pytest signoff measure sim clean
+
+all: logic
+
+# Build the logic views
+logic: build/logic/tetcap_logic.vvp build/logic/tetcap_logic.spice
+
+build/logic/tetcap_logic.vvp: $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -s tetcap_logic -o $@ $(RTL)
+
+build/logic/tetcap_logic.spice: $(RTL) scripts/synth_logic.tcl scripts/netlist_to_spice.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+	$(PYTHON) scripts/netlist_to_spice.py build/logic/tetcap_logic.json $@
+
+# Run everything that CI runs
+test: pytest signoff
+
+pytest: logic
+	$(PYTHON) -m pytest -v tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+# Measure a 30 fF cell at one corner
+measure: logic
+	signoff sim $(CONFIG) measure --corner $(CORNER) --out build/sim/measure -j 1
+
+# Run one bench at one corner
+sim: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH) -j 1
+
+clean:
+	rm -rf build

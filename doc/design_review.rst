@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of tetcap was reviewed before design work by reviewers who had no part in it. A
+second reading of the plan followed with five more cases. The table keeps each fault found,
+its fix and the test or run in this project that covers it. Every bench named here runs in
+``signoff run signoff/tetcap.toml`` at the five corners unless the row says otherwise.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 10 kOhm short holds MN near ground in PRECHARGE, so the drain trips in RELEASE and
+       the first count edge takes the stale trip. The short reads 0 instead of 63.
+     - Blocks short_cell
+     - The trip register is cleared in RELEASE and its first L = 3 samples of COUNT are
+       ignored.
+     - defects bench, short case (row short_cell). The logic testbench runs a stale trip
+       that falls before the first valid sample and expects 63.
+   * - 2
+     - Steering each unit onto MN after AZ has opened injects 0.5 fC a switch, 4 to 17
+       steps of offset independent of N.
+     - Blocks main_typical and open_cell
+     - Units are enabled at their gates and stay static. One steering pair carries the sum,
+       switched at the start of PRECHARGE while the auto-zero loop holds MN. AZ opens half a
+       cycle before the plate step.
+     - measure bench (row main_typical, figure steer_step_mv), defects bench (row
+       open_cell).
+   * - 3
+     - The count starts L cycles late, so a 64-cycle COUNT reads a short as 61 or 62, and a
+       longer one runs past 3.9 us.
+     - Misses short_cell or measure_time
+     - COUNT is a fixed 64 cycles, the code is the first valid trip cycle less L, or 63
+       with no trip. Every measurement takes 76 cycles.
+     - measure bench, time_us (row measure_time). defects bench (row short_cell).
+   * - 4
+     - The MIM capacitance is ca(w+dw)(l+dw) with dw moving with the corner, so a 3.9 um
+       cell is 32.8 fF and reads 35.6 at ss.
+     - Misses main_corners at ss
+     - Cells and test capacitors are sized by the kit equation (30 fF is 3.72 um). The
+       bias makes Iu follow VPLATE/R.
+     - measure bench at every corner (row main_corners). Every bench prints the true
+       capacitance of its cells from a kit MIM in the same run.
+   * - 5
+     - 67 registered controls cost 30 uA of clock power.
+     - Margin on supply_current
+     - Registered address and one-hot phase, 23 flip-flops on the free-running clock, the
+       address, code and wake timer behind kit clock gates.
+     - measure bench, idd_ua at tt with the gate-level logic (row supply_current). The
+       logic tests hold the count of free-running flip-flops to 25.
+   * - 6
+     - The whole circuit with gate-level logic runs too long for a 36 us linearity run in
+       CI.
+     - Margin on CI time
+     - Only the measure bench runs the gate-level logic. Every other bench runs the RTL in
+       d_cosim behind kit buffers.
+     - CPU time of each bench and the CI wall time in the README.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The stepped plate is the MIM's bottom plate, in met3 over the bit lines. Its wire
+       coupling to the selected bit line puts charge on MN as a cell does, so an open cell
+       reads above 1.
+     - Blocks open_cell on silicon
+     - The array netlist splits each bit line's wire load into 5.5 fF to ground and 0.4 fF
+       to the plate, with a grounded met2 shield between bit lines and plate budgeted to
+       leave at most 0.5 fF a column.
+     - defects bench, open case (row open_cell), with the plate part in the array. The
+       array is not drawn yet, so the 0.4 fF is an estimate.
+   * - 2
+     - A shorted cell in the selected row draws DC current through the plate switch, which
+       had no resistance budget. At 1 kOhm a good 45 fF cell in that row reads 3 fF low.
+     - Blocks calibrated accuracy in a row with a short
+     - The plate switch is 100 ohm or less at ss, 1.62 V and -40 C. At VDD/2 an nMOS with
+       its body on the source side is the only device that conducts there, so it sits in an
+       isolated p-well with its body on the plate.
+     - plateswitch bench (row plate_switch). defects bench measures a good 45 fF cell in row
+       0 with the short at (0,5), calibrated on 15 and 45 fF cells of rows 1 and 2 (row
+       shorted_row).
+   * - 3
+     - The linearity and calibration rows can pass on schematics, because the reference
+       device and the current array sit in two files that no extracted netlist replaces.
+     - Rows inl and calibrated_error signed off without layout
+     - The reference device, its cascode, the 32 units and the steering pair are one
+       subcircuit, core, that the top instances.
+     - Not built yet: the drawn core. Both rows run on the schematic core and stay on the
+       pending list until the extracted core is simulated in the same run.
+   * - 4
+     - Nothing says how long the bias needs after power-down, so a START that comes with
+       MEAS counts with a half-settled unit current.
+     - Wrong codes with DONE asserted
+     - pd is the inverse of the synchronized MEAS. The sequencer ignores START until 150
+       clock cycles (7.5 us) after MEAS, which covers the slowest wake of the bias (6.4 us
+       at ss).
+     - wake bench: a 30 fF cell started exactly 150 cycles after MEAS, against the same cell
+       with the bias settled (row wake_code). The logic testbench checks that a START one
+       cycle earlier is ignored.
+   * - 5
+     - PRE, SAE and WE reach the sense amplifier during a measurement, so a user's PRE held
+       high ties the bit line and MN to VREF.
+     - Blocks main function in normal use
+     - The sequencer forces the sense amplifier's enables off while MEAS is synchronized
+       high or a measurement is busy.
+     - measure bench runs with the PRE pin held high (rows main_typical and main_corners).
+       The logic testbench holds PRE, SAE and WE high through measurements and expects the
+       enables low.

@@ -1,0 +1,387 @@
+// Logic testbench
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam real SKEW = 10.0;
+    localparam real NEVER = 1.0e6;
+    localparam int WAKE_CYCLES = 150;
+    localparam int MEASURE_CYCLES = 76;
+
+    localparam int IDLE = 0;
+    localparam int DISCHARGE = 1;
+    localparam int PRECHARGE = 2;
+    localparam int RELEASE = 3;
+    localparam int COUNT = 4;
+    localparam int DONE = 5;
+    localparam int INVALID = 6;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        meas = 1'b0;
+    logic        start = 1'b0;
+    logic [3:0]  row = 4'd0;
+    logic [3:0]  col = 4'd0;
+    logic        wl_req = 1'b0;
+    logic        pre = 1'b0;
+    logic        sae = 1'b0;
+    logic        we = 1'b0;
+    logic        trip = 1'b0;
+
+    wire  [15:0] wl;
+    wire  [15:0] csel;
+    wire  [15:0] blgnd;
+    wire         pgnd;
+    wire         pvp;
+    wire         az;
+    wire         azb;
+    wire         dis;
+    wire         disb;
+    wire         pd;
+    wire         ven;
+    wire         pre_i;
+    wire         sae_i;
+    wire         we_i;
+    wire  [5:0]  code;
+    wire         busy;
+    wire         done;
+
+    wire  [66:0] outputs = {wl, csel, blgnd, pgnd, pvp, az, azb, dis, disb, pd, ven,
+                            pre_i, sae_i, we_i, code, busy, done};
+    wire  [53:0] controls = {wl, csel, blgnd, pgnd, pvp, az, azb, dis, disb};
+
+    int failures = 0;
+    int checks = 0;
+    int reset_unknowns = 0;
+    bit watch_unknowns = 1'b0;
+    real plate_step_time;
+    real az_open_time;
+    int phases[$];
+    int runs[$];
+    int lengths[$];
+    int toggles[54];
+    bit count_toggles = 1'b0;
+    logic [53:0] last_controls;
+
+    tetcap_logic dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    function automatic void check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("logic_tb: FAIL at %0.0f ns: %s", $realtime, what);
+        end
+    endfunction
+
+    // Move inputs a fixed time after a rising edge
+    task automatic step(input int cycles);
+        repeat (cycles) @(posedge clk);
+        #(SKEW);
+    endtask
+
+    // Count unknown output bits
+    function automatic int count_unknowns();
+        int total = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            if ($isunknown(outputs[i]))
+                total++;
+        return total;
+    endfunction
+
+    // Flag unknown outputs mid cycle
+    always @(negedge clk)
+        if (watch_unknowns && $isunknown(outputs))
+            check(0, $sformatf("unknown output %b", outputs));
+
+    // Count every edge of the analog controls
+    // Unit-delay gate-level runs show a hazard as an extra pair of edges.
+    always @(controls) begin
+        if (count_toggles)
+            for (int i = 0; i < 54; i++)
+                if (controls[i] !== last_controls[i])
+                    toggles[i]++;
+        last_controls = controls;
+    end
+
+    // Record AZ opening and the plate step
+    always @(negedge az)
+        if (busy)
+            az_open_time = $realtime;
+
+    always @(posedge pvp)
+        if (busy)
+            plate_step_time = $realtime;
+
+    function automatic int classify(input logic [3:0] row_q, input logic [3:0] col_q);
+        logic [15:0] row_bit;
+        logic [15:0] col_bit;
+        row_bit = 16'd1 << row_q;
+        col_bit = 16'd1 << col_q;
+        if (!busy)
+            return IDLE;
+        if (wl == '1 && blgnd == '1 && csel == '0 && pgnd && !pvp && az && !dis)
+            return DISCHARGE;
+        if (wl == row_bit && csel == col_bit && blgnd == ~col_bit && dis) begin
+            if (pgnd && !pvp && az)
+                return PRECHARGE;
+            if (pgnd && !pvp && !az)
+                return RELEASE;
+            if (!pgnd && pvp && !az)
+                return COUNT;
+        end
+        if (wl == '0 && csel == '0 && blgnd == '0 && !pgnd && pvp && !dis)
+            return DONE;
+        return INVALID;
+    endfunction
+
+    // Drive trip relative to the plate step
+    // Trip starts at initial_level and toggles at each given time, in clock
+    // periods after the plate step.
+    task automatic drive_trip(input bit initial_level, input real first, input real second,
+                              input real third);
+        real toggles[3];
+        real now;
+        toggles[0] = first;
+        toggles[1] = second;
+        toggles[2] = third;
+        trip = initial_level;
+        @(negedge pvp);
+        @(posedge pvp);
+        now = 0.0;
+        for (int i = 0; i < 3; i++)
+            if (toggles[i] < NEVER) begin
+                #((toggles[i] - now) * PERIOD);
+                now = toggles[i];
+                trip = !trip;
+            end
+    endtask
+
+    // Run one measurement and check every cycle of it
+    task automatic measure(input string name, input logic [3:0] row_pin, input logic [3:0] col_pin,
+                           input bit initial_level, input real first, input real second,
+                           input real third, input int expected);
+        int expected_runs[6];
+        int expected_lengths[6];
+        int busy_cycle;
+        int done_cycle;
+        int phase;
+
+        $display("logic_tb: measure %s (row %0d, col %0d), expecting code %0d",
+                 name, row_pin, col_pin, expected);
+        phases.delete();
+        runs.delete();
+        lengths.delete();
+        row = row_pin;
+        col = col_pin;
+        foreach (toggles[i])
+            toggles[i] = 0;
+        count_toggles = 1'b1;
+        start = 1'b1;
+        busy_cycle = 0;
+        done_cycle = 0;
+
+        fork
+            drive_trip(initial_level, first, second, third);
+            begin
+                step(4);
+                start = 1'b0;
+            end
+        join_none
+
+        // Classify each cycle from the values just before its closing edge
+        // Cycle n ends on the n-th rising edge after START, and busy must
+        // rise on edge 3 and done on edge 76.
+        for (int cycle = 1; cycle <= MEASURE_CYCLES + 10; cycle++) begin
+            @(posedge clk);
+            phase = classify(row_pin, col_pin);
+            phases.push_back(phase);
+            check(pre_i == 1'b0 && sae_i == 1'b0 && we_i == 1'b0,
+                  $sformatf("sense controls %b%b%b in cycle %0d", pre_i, sae_i, we_i, cycle));
+            check(azb == !az && disb == !dis && pd == 1'b0 && ven == 1'b0,
+                  $sformatf("complements or power-down wrong in cycle %0d", cycle));
+            check(phase != INVALID, $sformatf("no valid phase in cycle %0d: wl %h csel %h blgnd %h",
+                                              cycle, wl, csel, blgnd));
+            if (busy && busy_cycle == 0)
+                busy_cycle = cycle - 1;
+            if (busy_cycle != 0 && !busy && done) begin
+                done_cycle = cycle - 1;
+                break;
+            end
+            if (busy_cycle != 0)
+                check(!done, $sformatf("done high while busy in cycle %0d", cycle));
+        end
+
+        // Check two clean edges on every control but the idle csel lines
+        count_toggles = 1'b0;
+        for (int i = 0; i < 54; i++) begin
+            int expected_toggles;
+            expected_toggles = (i >= 22 && i < 38 && i - 22 != col_pin) ? 0 : 2;
+            check(toggles[i] == expected_toggles,
+                  $sformatf("control bit %0d switched %0d times, expected %0d", i, toggles[i],
+                            expected_toggles));
+        end
+
+        // Compare phase lengths
+        foreach (phases[i])
+            if (i > 0 && phases[i] == runs[runs.size() - 1]) begin
+                lengths[lengths.size() - 1] += 1;
+            end else begin
+                runs.push_back(phases[i]);
+                lengths.push_back(1);
+            end
+
+        expected_runs = '{IDLE, DISCHARGE, PRECHARGE, RELEASE, COUNT, DONE};
+        expected_lengths = '{3, 2, 5, 1, 64, 1};
+        check(runs.size() == 7 && runs[6] == IDLE,
+              $sformatf("%0d phase runs instead of 7", runs.size()));
+        for (int i = 0; i < 6 && i < runs.size(); i++)
+            check(runs[i] == expected_runs[i] && lengths[i] == expected_lengths[i],
+                  $sformatf("phase run %0d is phase %0d for %0d cycles, expected phase %0d for %0d",
+                            i, runs[i], lengths[i], expected_runs[i], expected_lengths[i]));
+
+        check(busy_cycle == 3, $sformatf("busy rose %0d cycles after START", busy_cycle));
+        check(done_cycle == MEASURE_CYCLES,
+              $sformatf("done rose %0d cycles after START, expected %0d", done_cycle, MEASURE_CYCLES));
+        check(plate_step_time - az_open_time > 0.4 * PERIOD
+              && plate_step_time - az_open_time < 0.6 * PERIOD,
+              $sformatf("AZ opened %0.1f ns before the plate step", plate_step_time - az_open_time));
+        check(code == 6'(expected), $sformatf("code %0d, expected %0d", code, expected));
+
+        // Check that done and code hold until the next START
+        trip = 1'b0;
+        step(3);
+        check(done && code == 6'(expected), "done or code not held after the measurement");
+        $display("logic_tb: measure %s gave code %0d in %0d cycles", name, code, done_cycle);
+    endtask
+
+    // Check normal mode outputs
+    task automatic check_normal(input string when);
+        for (int r = 0; r < 16; r += 5) begin
+            row = 4'(r);
+            wl_req = 1'b1;
+            {pre, sae, we} = 3'b101;
+            #1;
+            check(wl == 16'd1 << r, $sformatf("%s: wl %h for row %0d", when, wl, r));
+            check({pre_i, sae_i, we_i} == 3'b101, $sformatf("%s: sense controls blocked", when));
+            {pre, sae, we} = 3'b010;
+            wl_req = 1'b0;
+            #1;
+            check(wl == '0 && {pre_i, sae_i, we_i} == 3'b010,
+                  $sformatf("%s: wl %h or sense controls wrong", when, wl));
+        end
+        check(csel == '0 && blgnd == '0 && pvp && !pgnd && az && !azb && !dis && disb && pd && ven,
+              $sformatf("%s: analog controls not idle", when));
+        {pre, sae, we} = 3'b000;
+    endtask
+
+    // Check measurement idle outputs
+    task automatic check_measure_idle(input string when);
+        check(!busy && wl == '0 && csel == '0 && blgnd == '0 && pvp && !pgnd && az && !dis
+              && !pd && !ven && {pre_i, sae_i, we_i} == 3'b000,
+              $sformatf("%s: outputs not idle in measurement mode", when));
+    endtask
+
+    // Raise MEAS, then START after a number of cycles
+    task automatic start_after_wake(input int cycles);
+        meas = 1'b1;
+        step(cycles);
+        start = 1'b1;
+    endtask
+
+    initial begin
+        $display("logic_tb: reset");
+        {pre, sae, we} = 3'b111;
+        step(2);
+        reset_unknowns = count_unknowns();
+        rst_n = 1'b1;
+        step(2);
+        reset_unknowns += count_unknowns();
+        check(reset_unknowns == 0, $sformatf("%0d unknown output bits after reset", reset_unknowns));
+        watch_unknowns = 1'b1;
+
+        $display("logic_tb: normal mode");
+        check_normal("normal mode");
+        start = 1'b1;
+        step(5);
+        check(!busy, "START accepted in normal mode");
+        start = 1'b0;
+        step(2);
+
+        $display("logic_tb: START one cycle before the wake time");
+        {pre, sae, we} = 3'b111;
+        start_after_wake(WAKE_CYCLES - 1);
+        for (int cycle = 0; cycle < 20; cycle++) begin
+            step(1);
+            check_measure_idle("early START");
+        end
+        start = 1'b0;
+        step(2);
+
+        $display("logic_tb: START at the wake time");
+        meas = 1'b0;
+        step(4);
+        check_normal("between wakes");
+        {pre, sae, we} = 3'b111;
+        start_after_wake(WAKE_CYCLES);
+        start = 1'b0;
+        measure("at wake time", 4'd3, 4'd9, 1'b0, 28.5, NEVER, NEVER, 25);
+
+        $display("logic_tb: codes");
+        measure("code 0", 4'd0, 4'd0, 1'b0, 3.5, NEVER, NEVER, 0);
+        measure("code 25", 4'd15, 4'd15, 1'b0, 28.5, NEVER, NEVER, 25);
+        measure("code 60", 4'd7, 4'd1, 1'b0, 63.5, NEVER, NEVER, 60);
+        measure("code 1", 4'd8, 4'd5, 1'b0, 4.2, NEVER, NEVER, 1);
+        measure("code 37", 4'd1, 4'd14, 1'b0, 40.9, NEVER, NEVER, 37);
+        measure("early trip held", 4'd2, 4'd6, 1'b0, 0.5, NEVER, NEVER, 0);
+        measure("trip pulse", 4'd12, 4'd3, 1'b0, 10.5, 12.5, NEVER, 7);
+        measure("trip after the last sample", 4'd5, 4'd10, 1'b0, 64.5, NEVER, NEVER, 63);
+        measure("no trip", 4'd9, 4'd2, 1'b0, NEVER, NEVER, NEVER, 63);
+        measure("stale trip", 4'd0, 4'd5, 1'b1, 1.5, NEVER, NEVER, 63);
+        measure("stale trip falling before E4", 4'd0, 4'd5, 1'b1, 3.5, NEVER, NEVER, 63);
+        measure("stale trip then a real one", 4'd11, 4'd7, 1'b1, 1.5, 30.5, NEVER, 27);
+
+        $display("logic_tb: START while busy");
+        start = 1'b1;
+        fork
+            begin
+                step(20);
+                start = 1'b0;
+                step(3);
+                start = 1'b1;
+                step(3);
+                start = 1'b0;
+            end
+        join_none
+        measure("with a second START", 4'd6, 4'd4, 1'b0, 20.5, NEVER, NEVER, 17);
+
+        $display("logic_tb: MEAS falling mid measurement");
+        start = 1'b1;
+        step(30);
+        check(busy && dis, "measurement not running before MEAS falls");
+        meas = 1'b0;
+        step(2);
+        check(pd && ven && wl == '0 && csel == '0 && blgnd == '0 && pvp && !pgnd && az && !dis,
+              "outputs not back to normal mode two cycles after MEAS fell");
+        step(1);
+        check(!busy && !done, "measurement not aborted after MEAS fell");
+        check_normal("after abort");
+        start = 1'b0;
+        step(2);
+
+        $display("checks = %0d", checks);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #(PERIOD * 5000);
+        $display("logic_tb: FAIL, time-out");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule

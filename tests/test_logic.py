@@ -1,0 +1,165 @@
+"""Logic tests"""
+
+import importlib.util
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "logic"
+CASES = ROOT / "tests" / "cases"
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("clock_gate", "counter", "sequencer", "tetcap_logic")]
+MAX_FREE_RUNNING_FLOPS = 25
+
+
+def bus(name, width):
+    return [f"{name}{index}" for index in range(width)]
+
+
+INTERFACE = (["clk", "rst_n", "meas", "start"] + bus("row", 4) + bus("col", 4)
+             + ["wl_req", "pre", "sae", "we", "trip"] + bus("wl", 16) + bus("csel", 16) + bus("blgnd", 16)
+             + ["pgnd", "pvp", "az", "azb", "dis", "disb", "pd", "ven", "pre_i", "sae_i", "we_i"]
+             + bus("code", 6) + ["busy", "done", "vdd", "vss"])
+
+
+def load_converter():
+    spec = importlib.util.spec_from_file_location("netlist_to_spice", ROOT / "scripts" / "netlist_to_spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+converter = load_converter()
+
+
+def built(name):
+    path = BUILD / name
+    if not path.exists():
+        pytest.fail(f"{path} is missing: build the logic first")
+    return path
+
+
+def subckt_ports(path, name="tetcap_logic"):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    pytest.fail(f"no .subckt {name} in {path}")
+
+
+def run_bench(sources, output, defines=()):
+    """Compile and run the logic testbench, echoing its progress."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-s", "logic_tb", "-o", str(output)]
+    command += [f"-D{define}" for define in defines]
+    command += [str(source) for source in sources] + [str(ROOT / "tests" / "logic_tb.sv")]
+    print("compiling:", " ".join(command))
+    subprocess.run(command, check=True, cwd=ROOT)
+
+    figures = {}
+    with subprocess.Popen(["vvp", "-n", str(output)], cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            print(line, end="", flush=True)
+            match = re.fullmatch(r"(\w+) = (\d+)", line.strip())
+            if match:
+                figures[match[1]] = int(match[2])
+    assert process.returncode == 0, f"vvp exited with {process.returncode}"
+    return figures
+
+
+def check_figures(figures):
+    assert "failures" in figures and "reset_unknowns" in figures, "the testbench did not finish"
+    assert figures["checks"] > 1000, f"only {figures['checks']} checks ran"
+    assert figures["reset_unknowns"] == 0
+    assert figures["failures"] == 0
+
+
+# Run the RTL testbench
+def test_rtl_bench():
+    check_figures(run_bench(RTL, BUILD / "logic_tb.vvp"))
+
+
+# Run the synthesized netlist in the same testbench
+def test_gate_level_bench():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", built("tetcap_logic.v")]
+    check_figures(run_bench(sources, BUILD / "logic_gates_tb.vvp", defines=("FUNCTIONAL", "UNIT_DELAY=#1")))
+
+
+# Count flip-flops on the free-running clock
+def test_free_running_flops():
+    counts = dict(re.findall(r"(\w+) = (\d+)", built("flops.txt").read_text()))
+    free_running = int(counts["free_running_flops"])
+    gated = int(counts["gated_flops"])
+    print(f"free-running flip-flops: {free_running}, gated: {gated}")
+
+    # Check that the split covers every flip-flop in the statistics
+    stat = built("stat.txt").read_text()
+    total = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\S+\s+sky130_fd_sc_hd__df\w+$", stat, re.M))
+    assert total == free_running + gated, f"stat lists {total} flip-flops, split {free_running} + {gated}"
+    assert gated >= 14, "address and code registers are not behind the clock gate"
+    assert free_running <= MAX_FREE_RUNNING_FLOPS
+
+
+# Compare the port order of both views
+def test_view_ports():
+    assert subckt_ports(built("tetcap_logic.spice")) == INTERFACE
+    assert subckt_ports(ROOT / "benches" / "logic_rtl.spice") == INTERFACE
+
+
+# Convert known and damaged netlists
+def test_converter_known_netlist():
+    kit_pins = converter.read_kit_pins(CASES / "logic_tiny_kit.spice")
+    netlist = converter.read_netlist(CASES / "logic_tiny_netlist.json")
+    assert converter.convert(netlist, kit_pins, "tiny") == [
+        "* tiny, synthesized to sky130_fd_sc_hd",
+        ".subckt tiny a clk rst_n q0 q1 vdd vss",
+        "x1 a vss vss vdd vdd stage_inverted sky130_fd_sc_hd__inv_1",
+        "x2 clk stage_inverted rst_n vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1",
+        "x3 stage_inverted vss vss vdd vdd q1 sky130_fd_sc_hd__buf_2",
+        "x4 vss vss vss vdd vdd n8 sky130_fd_sc_hd__inv_1",
+        ".ends tiny",
+    ]
+
+
+def test_converter_garbled_file(tmp_path, capsys):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text((CASES / "logic_tiny_netlist.json").read_text()[:300])
+    status = converter.main(["--top", "tiny", "--kit", str(CASES / "logic_tiny_kit.spice"),
+                             str(garbled), str(tmp_path / "out.spice")])
+    assert status == 1
+    assert "is not a Yosys JSON netlist" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda module: module["cells"]["$abc$3$buffer"].update(type="sky130_fd_sc_hd__buf_16"),
+     "not in the kit SPICE"),
+    (lambda module: module["cells"]["$auto$2$flop"]["connections"].pop("RESET_B"),
+     "pin RESET_B of sky130_fd_sc_hd__dfrtp_1 is not connected"),
+    (lambda module: module["cells"]["$abc$1$inverter"]["connections"].update(B=[2]),
+     "has no pin B"),
+    (lambda module: module["ports"]["q"].update(bits=[6, 6]),
+     "share one net"),
+    (lambda module: module.pop("cells"),
+     "has no 'cells' section"),
+])
+def test_converter_damaged_netlist(damage, message):
+    kit_pins = converter.read_kit_pins(CASES / "logic_tiny_kit.spice")
+    netlist = json.loads((CASES / "logic_tiny_netlist.json").read_text())
+    damage(netlist["modules"]["tiny"])
+    with pytest.raises(converter.NetlistError, match=re.escape(message)):
+        converter.convert(netlist, kit_pins, "tiny")
+
+
+def test_converter_missing_module():
+    kit_pins = converter.read_kit_pins(CASES / "logic_tiny_kit.spice")
+    netlist = converter.read_netlist(CASES / "logic_tiny_netlist.json")
+    with pytest.raises(converter.NetlistError, match="module tetcap_logic is not in the netlist"):
+        converter.convert(netlist, kit_pins, "tetcap_logic")

@@ -1,0 +1,1 @@
+"""tetcap measurement scripts."""
