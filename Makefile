@@ -11,7 +11,7 @@ RTL := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv rtl/tetcap_logic.sv
 all: logic
 
 # Build the logic views
-logic: build/logic/tetcap_logic.vvp build/logic/tetcap_logic.spice
+logic: build/logic/tetcap_logic.vvp build/logic/tetcap_logic.spice build/logic/awake.ic
 
 build/logic/tetcap_logic.vvp: $(RTL)
 	mkdir -p build/logic
@@ -21,6 +21,11 @@ build/logic/tetcap_logic.spice: $(RTL) scripts/synth_logic.tcl scripts/netlist_t
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/tetcap_logic.json $@
+
+# Set the flip-flops awake and idle in measurement mode, for the measure bench
+build/logic/awake.ic: build/logic/tetcap_logic.spice scripts/flop_state.py
+	$(PYTHON) scripts/flop_state.py $< $@ --prefix xdut.xlogic --high 1.6 \
+		--one meas_chain_0 --one meas_sync --count sequencer_wake_count=150
 
 # Run everything that CI runs
 test: pytest signoff

@@ -1,7 +1,7 @@
 * True capacitance of kit MIM cells
 
-* step each reference capacitor by 1 V at 1 ns; the charge drawn is its capacitance
-vtc tc_s 0 pwl(0 0 1n 0 2n 1)
+* step each reference capacitor by 1 V at 10 ns; the charge drawn is its capacitance
+vtc tc_s 0 pwl(0 0 10n 0 11n 1)
 vtc10 tc_s tc10 0
 xtc10 tc10 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(10/2)-0.15} l={sqrt(10/2)-0.15}
 vtc15 tc_s tc15 0

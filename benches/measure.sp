@@ -8,8 +8,9 @@ tetcap measure, gate-level logic
 .include $ROOT/build/logic/tetcap_logic.spice
 
 * measurement pins
-* The logic starts awake in measurement mode, set by the .ic lines below, because the
-* 150-cycle wake at gate level would triple the run. The wake bench covers the wake.
+* The logic starts awake in measurement mode, from flip-flop states that make logic
+* writes, because the 150-cycle wake at gate level would triple the run. The wake bench
+* covers the wake.
 * PRE is held high as a memory user leaves it, and must not reach the bit line.
 vrst rst_s 0 {vdd}
 rrst rst_s rst_n 1k
@@ -28,16 +29,7 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 + pre idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap c0=30
 
 * logic state: measurement mode, awake and idle
-.ic v(xdut.xlogic.meas_chain_0)={vdd} v(xdut.xlogic.meas_sync)={vdd} v(xdut.xlogic.sequencer_wake_count_0)=0 v(xdut.xlogic.sequencer_wake_count_1)={vdd}
-+ v(xdut.xlogic.sequencer_wake_count_2)={vdd} v(xdut.xlogic.sequencer_wake_count_3)=0 v(xdut.xlogic.sequencer_wake_count_4)={vdd} v(xdut.xlogic.sequencer_wake_count_5)=0
-+ v(xdut.xlogic.sequencer_wake_count_6)=0 v(xdut.xlogic.sequencer_wake_count_7)={vdd} v(xdut.xlogic.done)=0 v(xdut.xlogic.sequencer_found)=0
-+ v(xdut.xlogic.sequencer_plate_low)=0 v(xdut.xlogic.sequencer_selected)=0 v(xdut.xlogic.sequencer_active)=0 v(xdut.xlogic.sequencer_phase_0)=0
-+ v(xdut.xlogic.sequencer_phase_1)=0 v(xdut.xlogic.sequencer_phase_2)=0 v(xdut.xlogic.sequencer_phase_3)=0 v(xdut.xlogic.sequencer_phase_4)=0
-+ v(xdut.xlogic.sequencer_cycle_0)=0 v(xdut.xlogic.sequencer_cycle_1)=0 v(xdut.xlogic.sequencer_cycle_2)=0 v(xdut.xlogic.sequencer_cycle_3)=0
-+ v(xdut.xlogic.sequencer_cycle_4)=0 v(xdut.xlogic.sequencer_cycle_5)=0 v(xdut.xlogic.start_chain_0)=0 v(xdut.xlogic.start_chain_1)=0
-+ v(xdut.xlogic.start_chain_2)=0 v(xdut.xlogic.sequencer_az_open)=0 v(xdut.xlogic.sequencer_trip_sample)=0 v(xdut.xlogic.sequencer_row_q_0)=0
-+ v(xdut.xlogic.sequencer_row_q_1)=0 v(xdut.xlogic.sequencer_row_q_2)=0 v(xdut.xlogic.sequencer_row_q_3)=0 v(xdut.xlogic.sequencer_col_q_0)=0
-+ v(xdut.xlogic.sequencer_col_q_1)=0 v(xdut.xlogic.sequencer_col_q_2)=0 v(xdut.xlogic.sequencer_col_q_3)=0
+.include $ROOT/build/logic/awake.ic
 
 .tran 2n 4.5u
 .control
@@ -52,8 +44,8 @@ echo "code = $&code"
 echo "code_frac = $&code_frac"
 
 * time and supply current
-let time = (tdone - tstart) * 1e6
-echo "time_us = $&time"
+let duration = (tdone - tstart) * 1e6
+echo "time_us = $&duration"
 meas tran qdd integ i(vdd) from=$&tstart to=$&tdone
 meas tran qpl integ i(vpl) from=$&tstart to=$&tdone
 let idd = -(qdd + qpl) / (tdone - tstart) * 1e6
@@ -71,7 +63,7 @@ meas tran mnpeak max v(xdut.mn) from=$&te0 to=$&ttrip
 echo "mn_peak_v = $&mnpeak"
 
 * true capacitance of the 30 fF cell
-meas tran q30 integ i(vtc30) from=0 to=5n
+meas tran q30 integ i(vtc30) from=5n to=20n
 let cap = abs(q30) * 1e15
 echo "cap_ff = $&cap"
 .endc

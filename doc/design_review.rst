@@ -91,9 +91,10 @@ Second reading
      - A shorted cell in the selected row draws DC current through the plate switch, which
        had no resistance budget. At 1 kOhm a good 45 fF cell in that row reads 3 fF low.
      - Blocks calibrated accuracy in a row with a short
-     - The plate switch is 100 ohm or less at ss, 1.62 V and -40 C. At VDD/2 an nMOS with
-       its body on the source side is the only device that conducts there, so it sits in an
-       isolated p-well with its body on the plate.
+     - The plate switch is 100 ohm or less at ss, 1.62 V and -40 C. At VDD/2 on that corner
+       the pMOS hardly conducts and an ordinary nMOS loses its drive to body effect, so the
+       nMOS sits in an isolated p-well with its body on the plate. The plateswitch bench
+       gives 48 ohm at ss on the schematic.
      - plateswitch bench (row plate_switch). defects bench measures a good 45 fF cell in row
        0 with the short at (0,5), calibrated on 15 and 45 fF cells of rows 1 and 2 (row
        shorted_row).
