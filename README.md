@@ -78,7 +78,36 @@ calibrate gain and offset.
 
 ## Results
 
-STATUS_TABLE
+The figures below come from the schematic (no block is drawn yet), in the CI run of
+`signoff run signoff/tetcap.toml` on this machine. The whole circuit runs with the
+gate-level logic on transistors in the measure bench, and with the RTL in d_cosim behind kit
+buffer cells in every other bench. The drawn core, the model and the logic flow are not built
+yet, so their rows are open (see signoff/pending).
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | 25 | 33 | 19 | 26 | 26 |
+| True capacitance of the 30 fF cell, fF (wake bench) | | 30.0 | 35.2 | 25.4 | 30.0 | 30.0 |
+| INL, 10 to 50 fF, endpoint fit, step | at most 1 | 0.040 | 0.029 | 0.081 | 0.090 | 0.026 |
+| Calibrated error, share of the limit | at most 1 | 0.30 | 0.34 | 0.51 | 0.50 | 0.38 |
+| Calibrated error, fF (stretch) | at most 1 | 0.60 | 0.68 | 1.11 | 1.00 | 0.77 |
+| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | 0.41 | | | | |
+| Code of an open cell | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| Code of a 10 kOhm short | 63 | 63 | 63 | 63 | 63 | 63 |
+| Checkerboard errors, bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| Measurement time, us | at most 4 | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 |
+| Supply current while measuring, uA | at most 50 at tt | 14.5 | 11.3 | 18.7 | 10.8 | 15.2 |
+| Auto-zero phase margin, degrees | at least 60 | 78.8 | 78.9 | 78.9 | 80.0 | 77.6 |
+| Bias settling after a 10 us supply ramp, us | at most 5 | 2.73 | **6.25** | 1.67 | 3.35 | 3.63 |
+| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 | 0.00 | 0.42 | 0.00 | 0.00 | 0.00 |
+| Plate switch resistance, ohm | at most 100 | 14.8 | 48.0 | 9.9 | 19.1 | 10.3 |
+| Code change when started at the minimum wake time | at most 1 | 0 | 0 | 0 | 0 | 0 |
+
+The bias settles in 6.25 us at ss and misses its row, which is open. The supply current is
+judged at tt only. The measure bench also prints the step of MN when the discharge current
+is steered in (tt -15 mV, ss -34 mV, ff -0.1 mV, sf -9 mV, fs -23 mV), which the auto-zero
+loop absorbs during PRECHARGE, and the highest MN voltage after the plate step (0.60 V at
+ss).
 
 ## Use
 
@@ -99,9 +128,29 @@ builds everything from source, runs `make test` and prints signoff/pending.
 `signoff run signoff/tetcap.toml` holds every figure to the specification at five corners
 (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt. Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list,
-signoff/pending, which also lists every part of the specification not built yet.
+signoff/pending, which also lists every part of the specification not built yet. The CI
+run above ends SIGNOFF OPEN.
 
-RUNTIME_TABLE
+The CI run took 30 minutes of wall time on this machine's 8 cores (`.ci/run`, 1826 s from
+`make clean` to the verdict). Each bench run is one ngspice thread. Its time below is the wall
+time of one run in that CI run, with all 8 cores busy.
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| measure (gate-level logic) | 5 corners | 9.6 to 14.2 min (10.5 min at tt) |
+| code30 | 30 mismatch samples at tt | 1.9 to 2.5 min |
+| linearity | 5 corners | 7.9 to 8.7 min |
+| defects | 5 corners | 4.8 to 5.0 min |
+| wake | 5 corners | 3.4 to 3.6 min |
+| checkerboard | 5 corners | 5.1 to 6.2 min |
+| startup | 5 corners | 6 to 8 s |
+| azloop | 5 corners | 3 to 5 s |
+| plateswitch | 5 corners | under 1 s |
+
+One measure run at tt takes 10.5 minutes, against a budget of 5 minutes, although the bench
+starts with the logic awake in measurement mode (the wake bench covers the 150-cycle wake).
+One microsecond of the whole circuit with the gate-level logic costs about 4.5 minutes of CPU
+time, and KLU or Gear integration gave no gain. This is listed in signoff/pending.
 
 ## Files
 

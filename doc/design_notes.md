@@ -95,6 +95,16 @@ nets. The kit flip-flop drives Q through an inverter from its slave latch, so th
 kept its own state and the logic woke from reset. The state is now set on the slave
 latch's two nodes, from the gate-level netlist, by scripts/flop_state.py.
 
+**Time axis overwritten.** The measure bench named its result vector time, which replaced
+the transient's own time axis, so every later integral and window came out as zero. The
+vector is now called duration.
+
+**True capacitance read high.** Integrating the charge of the reference MIM from t = 0
+included the start of the run and read 30.13 fF for a 30.0 fF cell at tt. The step now
+comes at 10 ns and the charge is taken from 5 to 20 ns. In the measure bench, whose logic
+starts from set flip-flop states, the same capacitor still reads about 1% off (30.39 fF
+at tt), so the README quotes the wake bench.
+
 **Run time.** A 0.1 ns print step capped the time step and made one code30 run take over
 13 minutes. With a 2 ns step it takes under 2 minutes. The gate-level logic misses gated
 clock edges with a 10 ns step, so the step stays at 2 ns. With the gate-level logic one
