@@ -8,7 +8,7 @@ tetcap measure, gate-level logic
 .include $ROOT/build/logic/tetcap_logic.spice
 
 * measurement pins
-* The logic starts awake in measurement mode, from flip-flop states that make logic
+* The logic starts awake in measurement mode, from the flip-flop states that make logic
 * writes, because the 150-cycle wake at gate level would triple the run. The wake bench
 * covers the wake.
 * PRE is held high as a memory user leaves it, and must not reach the bit line.

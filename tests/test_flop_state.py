@@ -1,22 +1,12 @@
 """Initial flip-flop state"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, load_script
+
 TINY = ROOT / "tests" / "cases" / "flop_tiny.spice"
 
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("flop_state", ROOT / "scripts" / "flop_state.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-flop_state = load_script()
+flop_state = load_script("flop_state")
 
 
 def test_known_state():

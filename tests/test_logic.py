@@ -1,6 +1,5 @@
 """Logic tests"""
 
-import importlib.util
 import json
 import os
 import re
@@ -9,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, load_script
+
 BUILD = ROOT / "build" / "logic"
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("clock_gate", "counter", "sequencer", "tetcap_logic")]
@@ -26,14 +26,7 @@ INTERFACE = (["clk", "rst_n", "meas", "start"] + bus("row", 4) + bus("col", 4)
              + bus("code", 6) + ["busy", "done", "vdd", "vss"])
 
 
-def load_converter():
-    spec = importlib.util.spec_from_file_location("netlist_to_spice", ROOT / "scripts" / "netlist_to_spice.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-converter = load_converter()
+converter = load_script("netlist_to_spice")
 
 
 def built(name):
