@@ -8,9 +8,9 @@ tetcap measure, gate-level logic
 .include $ROOT/build/logic/tetcap_logic.spice
 
 * measurement pins
-* The logic starts awake in measurement mode, from the flip-flop states that make logic
-* writes, because the 150-cycle wake at gate level would triple the run. The wake bench
-* covers the wake.
+* The logic starts awake in measurement mode, from flip-flop states written by
+* scripts/flop_state.py, because the 150-cycle wake at gate level would triple the run.
+* The wake bench covers the wake.
 * PRE is held high as a memory user leaves it, and must not reach the bit line.
 vrst rst_s 0 {vdd}
 rrst rst_s rst_n 1k
