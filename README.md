@@ -147,7 +147,7 @@ time of one run in that CI run, with all 8 cores busy.
 | azloop | 5 corners | 3 to 5 s |
 | plateswitch | 5 corners | under 1 s |
 
-One measure run at tt takes 10.5 minutes in CI (9.1 minutes of CPU time when run alone with `make measure`), against a budget of 5 minutes, although the bench
+One measure run at tt takes 10.5 minutes in CI (9.1 minutes of CPU time when run alone by `signoff sim` at tt), against a budget of 5 minutes, although the bench
 starts with the logic awake in measurement mode (the wake bench covers the 150-cycle wake).
 One microsecond of the whole circuit with the gate-level logic costs about 4.5 minutes of CPU
 time, and KLU or Gear integration gave no gain. This is listed in signoff/pending.
