@@ -5,6 +5,7 @@ CONFIG := signoff/tetcap.toml
 CORNER ?= tt
 BENCH ?= measure
 RTL := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv rtl/tetcap_logic.sv
+WAKE_CYCLES := $(shell sed -n 's/.*parameter int WAKE_CYCLES = \([0-9]*\).*/\1/p' rtl/tetcap_logic.sv)
 
 .PHONY: all logic test pytest signoff measure sim clean
 
@@ -23,9 +24,9 @@ build/logic/tetcap_logic.spice: $(RTL) scripts/synth_logic.tcl scripts/netlist_t
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/tetcap_logic.json $@
 
 # Set the flip-flops awake and idle in measurement mode, for the measure bench
-build/logic/awake.ic: build/logic/tetcap_logic.spice scripts/flop_state.py
+build/logic/awake.ic: build/logic/tetcap_logic.spice scripts/flop_state.py rtl/tetcap_logic.sv
 	$(PYTHON) scripts/flop_state.py $< $@ --prefix xdut.xlogic --high 1.6 \
-		--one meas_chain_0 --one meas_sync --count sequencer_wake_count=150
+		--one meas_chain_0 --one meas_sync --count sequencer_wake_count=$(WAKE_CYCLES)
 
 # Run everything that CI runs
 test: pytest signoff
