@@ -2,6 +2,8 @@
 
 * step each reference capacitor by 1 V at 10 ns; the charge drawn is its capacitance
 vtc tc_s 0 pwl(0 0 10n 0 11n 1)
+.csparam charge_from=5n
+.csparam charge_to=20n
 vtc10 tc_s tc10 0
 xtc10 tc10 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(10/2)-0.15} l={sqrt(10/2)-0.15}
 vtc15 tc_s tc15 0

@@ -100,7 +100,7 @@ rdin din_s din 1k
 run
 
 * true capacitance of a 30 fF cell
-meas tran q30 integ i(vtc30) from=0.5n to=20n
+meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
 let cap_ff = q30 * 1e15
 echo "cap_ff = $&cap_ff"
 

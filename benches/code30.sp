@@ -36,7 +36,7 @@ echo "code = $&code"
 echo "code_frac = $&code_frac"
 
 * true capacitance of the 30 fF cell
-meas tran q30 integ i(vtc30) from=5n to=20n
+meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
 let cap = abs(q30) * 1e15
 echo "cap_ff = $&cap"
 .endc

@@ -66,8 +66,8 @@ echo "code_ref_45ff = $&code45"
 echo "code_ref_15ff = $&code15"
 
 * true capacitance of the 15 and 45 fF cells
-meas tran q15 integ i(vtc15) from=5n to=20n
-meas tran q45 integ i(vtc45) from=5n to=20n
+meas tran q15 integ i(vtc15) from=$&charge_from to=$&charge_to
+meas tran q45 integ i(vtc45) from=$&charge_from to=$&charge_to
 let cap15 = abs(q15) * 1e15
 let cap45 = abs(q45) * 1e15
 echo "cap15_ff = $&cap15"

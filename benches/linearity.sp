@@ -49,15 +49,15 @@ while cell < 9
 end
 
 * true capacitance of each cell's size
-meas tran q10 integ i(vtc10) from=5n to=20n
-meas tran q15 integ i(vtc15) from=5n to=20n
-meas tran q20 integ i(vtc20) from=5n to=20n
-meas tran q25 integ i(vtc25) from=5n to=20n
-meas tran q30 integ i(vtc30) from=5n to=20n
-meas tran q35 integ i(vtc35) from=5n to=20n
-meas tran q40 integ i(vtc40) from=5n to=20n
-meas tran q45 integ i(vtc45) from=5n to=20n
-meas tran q50 integ i(vtc50) from=5n to=20n
+meas tran q10 integ i(vtc10) from=$&charge_from to=$&charge_to
+meas tran q15 integ i(vtc15) from=$&charge_from to=$&charge_to
+meas tran q20 integ i(vtc20) from=$&charge_from to=$&charge_to
+meas tran q25 integ i(vtc25) from=$&charge_from to=$&charge_to
+meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
+meas tran q35 integ i(vtc35) from=$&charge_from to=$&charge_to
+meas tran q40 integ i(vtc40) from=$&charge_from to=$&charge_to
+meas tran q45 integ i(vtc45) from=$&charge_from to=$&charge_to
+meas tran q50 integ i(vtc50) from=$&charge_from to=$&charge_to
 let caps = vector(9)
 let caps[0] = abs(q10) * 1e15
 let caps[1] = abs(q15) * 1e15

@@ -63,7 +63,7 @@ meas tran mnpeak max v(xdut.mn) from=$&te0 to=$&ttrip
 echo "mn_peak_v = $&mnpeak"
 
 * true capacitance of the 30 fF cell
-meas tran q30 integ i(vtc30) from=5n to=20n
+meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
 let cap = abs(q30) * 1e15
 echo "cap_ff = $&cap"
 .endc

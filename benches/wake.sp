@@ -54,7 +54,7 @@ if first_time gt 4
 end
 echo "code_delta = $&delta"
 
-meas tran q30 integ i(vtc30) from=5n to=20n
+meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
 let cap = abs(q30) * 1e15
 echo "cap_ff = $&cap"
 .endc
