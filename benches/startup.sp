@@ -21,44 +21,10 @@ xloadc ldrn vbpc lmid vddr sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 vmib ldrn lres 0
 xlres lres 0 0 sky130_fd_pr__res_high_po w=0.35 l=410
 
-* 33 array units summed into a follower-held node
-.subckt unitstack top vbn vbnc
-xunit mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas top vbnc mid 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-xu0 sum vbn vbnc unitstack
-xu1 sum vbn vbnc unitstack
-xu2 sum vbn vbnc unitstack
-xu3 sum vbn vbnc unitstack
-xu4 sum vbn vbnc unitstack
-xu5 sum vbn vbnc unitstack
-xu6 sum vbn vbnc unitstack
-xu7 sum vbn vbnc unitstack
-xu8 sum vbn vbnc unitstack
-xu9 sum vbn vbnc unitstack
-xu10 sum vbn vbnc unitstack
-xu11 sum vbn vbnc unitstack
-xu12 sum vbn vbnc unitstack
-xu13 sum vbn vbnc unitstack
-xu14 sum vbn vbnc unitstack
-xu15 sum vbn vbnc unitstack
-xu16 sum vbn vbnc unitstack
-xu17 sum vbn vbnc unitstack
-xu18 sum vbn vbnc unitstack
-xu19 sum vbn vbnc unitstack
-xu20 sum vbn vbnc unitstack
-xu21 sum vbn vbnc unitstack
-xu22 sum vbn vbnc unitstack
-xu23 sum vbn vbnc unitstack
-xu24 sum vbn vbnc unitstack
-xu25 sum vbn vbnc unitstack
-xu26 sum vbn vbnc unitstack
-xu27 sum vbn vbnc unitstack
-xu28 sum vbn vbnc unitstack
-xu29 sum vbn vbnc unitstack
-xu30 sum vbn vbnc unitstack
-xu31 sum vbn vbnc unitstack
-xu32 sum vbn vbnc unitstack
+* the core's 32 units, all enabled, steered to the dump side and summed into a
+* follower-held node
+xcore 0 vddr sum vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr
++ vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr vddr 0 vddr vbn vbnc 0 vddr 0 core
 vmiu vddr fdrn 0
 xfgtop vddr fgate 0 sky130_fd_pr__res_high_po w=0.35 l=200
 xfgbot fgate 0 0 sky130_fd_pr__res_high_po w=0.35 l=300
@@ -69,6 +35,7 @@ vmbleed sum bleed 0
 xbleed bleed 0 0 sky130_fd_pr__res_high_po w=0.35 l=400
 
 .save i(vmiu) i(vmbleed) i(vmib) i(vmdd) i(vmpl) v(vbn) v(sum)
+.save @m.xdut.xmirror.xvbnd0.xunit.msky130_fd_pr__nfet_01v8[id]
 
 .options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
 
@@ -77,7 +44,7 @@ echo "startup: ramp, pd pulse at 20 us, run to 35 us"
 tran 10n 35u 0 20n
 
 * currents against their values at the end of the run
-let iu = (i(vmiu) - i(vmbleed))/33
+let iu = (i(vmiu) - i(vmbleed))/32
 let ib = i(vmib)
 let npt = length(time)
 let iu_end = iu[npt-1]
@@ -94,11 +61,19 @@ let late1 = bad * (time ge 10u) * (time lt 20u) * time
 let late2 = bad * (time ge 25u) * time
 let settle = vecmax(late1) - 10u
 let wake = vecmax(late2) - 25u
+let wake_iu = vecmax((eu gt 0.02) * (time ge 25u) * time) - 25u
+let wake_ib = vecmax((eb gt 0.02) * (time ge 25u) * time) - 25u
 if settle lt 0
   let settle = 0
 end
 if wake lt 0
   let wake = 0
+end
+if wake_iu lt 0
+  let wake_iu = 0
+end
+if wake_ib lt 0
+  let wake_ib = 0
 end
 
 * a dead bias counts as never settled
@@ -106,10 +81,18 @@ if (iu_end lt 0.3n) or (ib_end lt 0.3u)
   echo "startup: bias currents missing at the end of the run"
   let settle = 10u
   let wake = 10u
+  let wake_iu = 10u
+  let wake_ib = 10u
 end
 
 let settle_us = settle*1e6
 let wake_us = wake*1e6
+let wake_iu_us = wake_iu*1e6
+let wake_ib_us = wake_ib*1e6
+
+* unit current against the replica diode's own device
+let irep = abs(@m.xdut.xmirror.xvbnd0.xunit.msky130_fd_pr__nfet_01v8[id])
+let iu_ratio = iu_end / irep[npt-1]
 let iu_na = iu_end*1e9
 let ib_ua = ib_end*1e6
 let ibias_ua = ibias_end*1e6
@@ -117,6 +100,9 @@ let ipd_na = ipd_off*1e9
 let sum_v = v(sum)[npt-1]
 echo "settle_us = $&settle_us"
 echo "wake_us = $&wake_us"
+echo "wake_iu_us = $&wake_iu_us"
+echo "wake_ib_us = $&wake_ib_us"
+echo "iu_ratio = $&iu_ratio"
 echo "iu_na = $&iu_na"
 echo "ib_ua = $&ib_ua"
 echo "ibias_ua = $&ibias_ua"

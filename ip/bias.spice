@@ -12,56 +12,44 @@ xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xcas top gc mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt bias vdd vss vplate pd vbp vbpc vbn vbnc
-
-* power-down inverter
-xpdip pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* OTA holds s at vplate
-xina oa s tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* OTA that holds the reference node at vplate
+.subckt bias_ota vdd vss vplate fb pg ng
+xina oa fb tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinb pg vplate tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlda oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the pass units
 xldb pg oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail1 tail ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail tail ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one ng copy, a low gm keeps the crossover below the pole at s
+.ends
+
+* pass devices, copies of the reference current and start-up
+.subckt bias_mirror vdd vss pd s pg ng vbp vbpc vbn vbnc
+
+* Miller compensation
+xcomp pg cz sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 0.3 pF Miller cap, without it the loop rings with the pg load
+xcz1 cz cz1 vss sky130_fd_pr__res_high_po w=0.35 l=101.8  $ 400 kOhm in series turns the Miller zero into phase lead
+xcz2 cz1 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xcz3 cz2 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xcz4 cz3 s vss sky130_fd_pr__res_high_po w=0.35 l=101.8
 
 * pass devices, 8 units of iref/8
-xcomp pg s sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 0.3 pF Miller cap, without it the loop rings with the pg load
-xpass0 s pg vbpc vdd bias_punit
-xpass1 s pg vbpc vdd bias_punit
-xpass2 s pg vbpc vdd bias_punit
-xpass3 s pg vbpc vdd bias_punit
-xpass4 s pg vbpc vdd bias_punit
-xpass5 s pg vbpc vdd bias_punit
-xpass6 s pg vbpc vdd bias_punit
-xpass7 s pg vbpc vdd bias_punit
+* The cascode gates sit at ground because the units stay on while pd is high, when vbpc is
+* held at VDD.
+xpass0 s pg vss vdd bias_punit
+xpass1 s pg vss vdd bias_punit
+xpass2 s pg vss vdd bias_punit
+xpass3 s pg vss vdd bias_punit
+xpass4 s pg vss vdd bias_punit
+xpass5 s pg vss vdd bias_punit
+xpass6 s pg vss vdd bias_punit
+xpass7 s pg vss vdd bias_punit
 
-* reference resistor, vplate/rref
-xrref0 s r1 vss sky130_fd_pr__res_high_po w=0.35 l=101.8  $ 10 segments of 100 kOhm, iref = 0.9 uA at vplate 0.9 V
-xrref1 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref2 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref3 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref4 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref5 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref6 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref7 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref8 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-xrref9 r9 vss vss sky130_fd_pr__res_high_po w=0.35 l=101.8
-
-* nMOS mirror master
-xfng ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ no cascode, so ng starts before vbpc exists
-xngd ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long channel for the tail and ib copies
-
-* detector load bias, ib per diode device
-xvbpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same device as the detector load
-xvbpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc vbp vbpc vss sky130_fd_pr__res_high_po w=0.35 l=92  $ drop of about 0.18 V keeps the load device saturated
-xibsink vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 2 uA, wide to stay saturated with vbpc near 0.18 V at ss
+* nMOS master for the OTA tail
+xfng ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xngd ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long channel for the tail copies
 
 * cascode gate for the current array
-xfnc1 vbnc pg vbpc vdd bias_punit
-xfnc2 vbnc pg vbpc vdd bias_punit
+xfcas1 vbnc pg vss vdd bias_punit
+xfcas2 vbnc pg vss vdd bias_punit
 xvbncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the unit drain near 0.18 V
 
 * unit gate, four iref/48 feeds into 100 cascoded unit replicas
@@ -90,7 +78,7 @@ xfnd4 fnd4 pg fnd3 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xfnd5 fnd5 pg fnd4 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfnd6 vbn pg fnd5 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* many replicas share the load of the array gates, for a short settle
+* replicas share the load of the array gates
 xvbnd0 vbn vbn vbnc vss bias_nstack
 xvbnd1 vbn vbn vbnc vss bias_nstack
 xvbnd2 vbn vbn vbnc vss bias_nstack
@@ -192,20 +180,71 @@ xvbnd97 vbn vbn vbnc vss bias_nstack
 xvbnd98 vbn vbn vbnc vss bias_nstack
 xvbnd99 vbn vbn vbnc vss bias_nstack
 
+* vbn kick while the unit current is far below its value
+* vbn would otherwise rise at the feed current over the gate load, about 60 mV/us at ss,
+* after a supply ramp.
+xkl1 kl1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ six in series, about a 24th of a pass unit
+xkl2 kl2 pg kl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkl3 kl3 pg kl2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkl4 kl4 pg kl3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkl5 kl5 pg kl4 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkl6 vbnlow pg kl5 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkdc vbnlow vbnc kdm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the swing of vbnlow off vbn
+xkdet kdm vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ short, so it outruns its feed below the final vbn
+xkip kon vbnlow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small gates keep vbnlow fast
+xkin kon vbnlow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xks1 ks pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four pass-unit copies, six times the vbn feed
+xks2 ks pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xks3 ks pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xks4 ks pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xksw vbn kon ks vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its leakage adds nothing to the vbn feed
+
 * start-up, pulls pg while s is low
-xsup1 su1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep the NOR current near 1 nA once s is up
+xsup1 su1 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep the inverter current near 1 nA once s is up
 xsup2 kick s su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsun1 kick s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsun2 kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, to limit the overshoot of s
+
+* power-down inverter
+xpdip pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* detector load bias, ib per diode device, off while pd is high
+xvbpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same device as the detector load
+xvbpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc vbp vbpc vss sky130_fd_pr__res_high_po w=0.35 l=92  $ drop of about 0.18 V keeps the load device saturated
+xibon vbpc pdb ibd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drops about 10 mV at 2 uA
+xibsink ibd ngi vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 2 uA, wide to stay saturated with vbpc near 0.18 V at ss
+
+* master of the ib sink
+* The sink has its own master because its turn-on moves the gate, which on ng would upset
+* the OTA tail and with it every copy.
+xfngi1 ngi pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfngi2 ngi pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xngid1 ngi ngi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two of the ng master device, for the same ratio
+xngid2 ngi ngi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 * Clamps use L = 0.5 because minimum-length devices leak about 50 nA at ff, 85 C.
-xoffpg pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffvbpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffng ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffvbnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
 
+* Only the detector's bias follows pd. The reference loop and the unit gates stay on
+* while pd is high, so that the unit current is already settled when pd falls.
+.subckt bias vdd vss vplate pd vbp vbpc vbn vbnc
+xota vdd vss vplate s pg ng bias_ota
+xmirror vdd vss pd s pg ng vbp vbpc vbn vbnc bias_mirror
+
+* reference resistor, vplate/rref
+xrref0 s r1 vss sky130_fd_pr__res_high_po w=0.35 l=101.8  $ 10 segments of 100 kOhm, iref = 0.9 uA at vplate 0.9 V
+xrref1 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref2 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref3 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref4 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref5 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref6 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref7 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref8 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrref9 r9 vss vss sky130_fd_pr__res_high_po w=0.35 l=101.8
 .ends
