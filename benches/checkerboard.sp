@@ -93,15 +93,15 @@ vdin din_s 0 pwl(
 + 9600.2n 0)
 rdin din_s din 1k
 
-.save v(dout) v(xdut.bl0) v(xdut.xsense.vref) i(vtc30)
-.tran 1n 13u
+.save v(dout) v(xdut.bl0) v(xdut.xsense.vref) v(tc30)
+.tran 5n 13u
 
 .control
 run
 
 * true capacitance of a 30 fF cell
-meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
-let cap_ff = q30 * 1e15
+meas tran v30 find v(tc30) at=$&cap_read_at
+let cap_ff = cap_reference_ff * v30 / (1 - v30)
 echo "cap_ff = $&cap_ff"
 
 * check each read against the pattern written

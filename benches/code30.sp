@@ -7,11 +7,15 @@ tetcap code30, RTL logic in d_cosim
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
+.include $ROOT/build/logic/timing.inc
 
 * measurement pins
-vmeas meas_s 0 pwl(0 0 300n 0 300.2n {vdd})
+* START comes 200 ns after the wake time that the sequencer waits for
+.param tmeas=300n
+.param tstart1={tmeas + wake_cycles*50n + 200n}
+vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 8010n 0 8010.2n {vdd} 8210n {vdd} 8210.2n 0)
+vstart start_s 0 pwl(0 0 {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0)
 rstart start_s start 1k
 vpre pre_s 0 0
 rpre pre_s pre 1k
@@ -23,9 +27,9 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 + en_off en_off en_off en_off en_off en_off en_off en_off
 + pre idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap c0=30
 
-.tran 2n 12.1u
+.tran 5n {tstart1+3.9u}
 .control
-save v(xdut.pvp) v(xdut.trip) v(xdut.mn) v(xdut.dis) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vdd) i(vpl) i(vtc30)
+save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc30)
 run
 let tclk0 = 25.1e-9
 let tper = 50e-9
@@ -36,8 +40,8 @@ echo "code = $&code"
 echo "code_frac = $&code_frac"
 
 * true capacitance of the 30 fF cell
-meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
-let cap = abs(q30) * 1e15
+meas tran v30 find v(tc30) at=$&cap_read_at
+let cap = cap_reference_ff * v30 / (1 - v30)
 echo "cap_ff = $&cap"
 .endc
 .end

@@ -7,25 +7,44 @@ tetcap defects, RTL logic in d_cosim
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
+.include $ROOT/build/logic/timing.inc
 
 * measurement pins
-vmeas meas_s 0 pwl(0 0 300n 0 300.2n {vdd})
+* The first START comes 200 ns after the wake time, then one every 80 cycles. The address
+* moves 150 ns before each START, once DONE of the previous cell has risen.
+.param tmeas=300n
+.param tstart1={tmeas + wake_cycles*50n + 200n}
+.param tspace=4u
+.param tstart2={tstart1 + 1*tspace}
+.param tstart3={tstart1 + 2*tspace}
+.param tstart4={tstart1 + 3*tspace}
+.param tstart5={tstart1 + 4*tspace}
+vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 8010n 0 8010.2n {vdd} 8210n {vdd} 8210.2n 0 12410n 0 12410.2n {vdd} 12610n {vdd} 12610.2n 0 16810n 0 16810.2n {vdd} 17010n {vdd} 17010.2n 0 21210n 0 21210.2n {vdd} 21410n {vdd} 21410.2n 0 25610n 0 25610.2n {vdd} 25810n {vdd} 25810.2n 0)
+vstart start_s 0 pwl(0 0
++ {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
++ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0
++ {tstart3} 0 {tstart3+0.2n} {vdd} {tstart3+200n} {vdd} {tstart3+200.2n} 0
++ {tstart4} 0 {tstart4+0.2n} {vdd} {tstart4+200n} {vdd} {tstart4+200.2n} 0
++ {tstart5} 0 {tstart5+0.2n} {vdd} {tstart5+200n} {vdd} {tstart5+200.2n} 0)
 rstart start_s start 1k
-vrow0 row0_s 0 pwl(0 0 21010n {0*vdd} 21010.2n {1*vdd} 25410n {1*vdd} 25410.2n {0*vdd})
+vrow0 row0_s 0 pwl(0 0 {tstart4-150n} 0 {tstart4-150n+0.2n} {vdd} {tstart5-150n} {vdd}
++ {tstart5-150n+0.2n} 0)
 rrow0 row0_s row0 1k
-vrow1 row1_s 0 pwl(0 0 25410n {0*vdd} 25410.2n {1*vdd})
+vrow1 row1_s 0 pwl(0 0 {tstart5-150n} 0 {tstart5-150n+0.2n} {vdd})
 rrow1 row1_s row1 1k
-vcol0 col0_s 0 pwl(0 0 7810n {0*vdd} 7810.2n {1*vdd} 16610n {1*vdd} 16610.2n {0*vdd})
+vcol0 col0_s 0 pwl(0 0 {tstart1-150n} 0 {tstart1-150n+0.2n} {vdd} {tstart3-150n} {vdd}
++ {tstart3-150n+0.2n} 0)
 rcol0 col0_s col0 1k
-vcol2 col2_s 0 pwl(0 0 7810n {0*vdd} 7810.2n {1*vdd} 16610n {1*vdd} 16610.2n {0*vdd})
+vcol2 col2_s 0 pwl(0 0 {tstart1-150n} 0 {tstart1-150n+0.2n} {vdd} {tstart3-150n} {vdd}
++ {tstart3-150n+0.2n} 0)
 rcol2 col2_s col2 1k
 
 * defect model at the test site (0,5)
 * The site is open for the first measurement and shorted to the plate by 10 kOhm from
-* 12010 ns on. The switch belongs to the testbench, because d_cosim cannot be run twice.
-vdefect defect_s 0 pwl(0 0 12010n 0 12011n 1)
+* 150 ns before the second START on. The switch belongs to the testbench, because
+* d_cosim cannot be run twice.
+vdefect defect_s 0 pwl(0 0 {tstart2-150n} 0 {tstart2-149n} 1)
 sdefect tsn short defect_s 0 defect_switch
 .model defect_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 rshort short plate 10k
@@ -38,9 +57,9 @@ xdut vdd 0 vplate clk rst_n meas start row0 row1 idle idle col0 idle col2 idle i
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 + c0=45 c1=45 c2=15
 
-.tran 2n 29.71u
+.tran 5n {tstart5+3.9u}
 .control
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vtc15) i(vtc45)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc15) v(tc45)
 run
 
 * open cell, then the short
@@ -66,10 +85,10 @@ echo "code_ref_45ff = $&code45"
 echo "code_ref_15ff = $&code15"
 
 * true capacitance of the 15 and 45 fF cells
-meas tran q15 integ i(vtc15) from=$&charge_from to=$&charge_to
-meas tran q45 integ i(vtc45) from=$&charge_from to=$&charge_to
-let cap15 = abs(q15) * 1e15
-let cap45 = abs(q45) * 1e15
+meas tran v15 find v(tc15) at=$&cap_read_at
+meas tran v45 find v(tc45) at=$&cap_read_at
+let cap15 = cap_reference_ff * v15 / (1 - v15)
+let cap45 = cap_reference_ff * v45 / (1 - v45)
 echo "cap15_ff = $&cap15"
 echo "cap45_ff = $&cap45"
 

@@ -7,19 +7,53 @@ tetcap linearity, RTL logic in d_cosim
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
+.include $ROOT/build/logic/timing.inc
 
 * measurement pins
-vmeas meas_s 0 pwl(0 0 300n 0 300.2n {vdd})
+* The first START comes 200 ns after the wake time, then one every 80 cycles. ROW moves
+* 150 ns before each START, once DONE of the previous cell has risen.
+.param tmeas=300n
+.param tstart1={tmeas + wake_cycles*50n + 200n}
+.param tspace=4u
+.param tstart2={tstart1 + 1*tspace}
+.param tstart3={tstart1 + 2*tspace}
+.param tstart4={tstart1 + 3*tspace}
+.param tstart5={tstart1 + 4*tspace}
+.param tstart6={tstart1 + 5*tspace}
+.param tstart7={tstart1 + 6*tspace}
+.param tstart8={tstart1 + 7*tspace}
+.param tstart9={tstart1 + 8*tspace}
+vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 8010n 0 8010.2n {vdd} 8210n {vdd} 8210.2n 0 12410n 0 12410.2n {vdd} 12610n {vdd} 12610.2n 0 16810n 0 16810.2n {vdd} 17010n {vdd} 17010.2n 0 21210n 0 21210.2n {vdd} 21410n {vdd} 21410.2n 0 25610n 0 25610.2n {vdd} 25810n {vdd} 25810.2n 0 30010n 0 30010.2n {vdd} 30210n {vdd} 30210.2n 0 34410n 0 34410.2n {vdd} 34610n {vdd} 34610.2n 0 38810n 0 38810.2n {vdd} 39010n {vdd} 39010.2n 0 43210n 0 43210.2n {vdd} 43410n {vdd} 43410.2n 0)
+vstart start_s 0 pwl(0 0
++ {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
++ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0
++ {tstart3} 0 {tstart3+0.2n} {vdd} {tstart3+200n} {vdd} {tstart3+200.2n} 0
++ {tstart4} 0 {tstart4+0.2n} {vdd} {tstart4+200n} {vdd} {tstart4+200.2n} 0
++ {tstart5} 0 {tstart5+0.2n} {vdd} {tstart5+200n} {vdd} {tstart5+200.2n} 0
++ {tstart6} 0 {tstart6+0.2n} {vdd} {tstart6+200n} {vdd} {tstart6+200.2n} 0
++ {tstart7} 0 {tstart7+0.2n} {vdd} {tstart7+200n} {vdd} {tstart7+200.2n} 0
++ {tstart8} 0 {tstart8+0.2n} {vdd} {tstart8+200n} {vdd} {tstart8+200.2n} 0
++ {tstart9} 0 {tstart9+0.2n} {vdd} {tstart9+200n} {vdd} {tstart9+200.2n} 0)
 rstart start_s start 1k
-vrow0 row0_s 0 pwl(0 0 12210n {0*vdd} 12210.2n {1*vdd} 16610n {1*vdd} 16610.2n {0*vdd} 21010n {0*vdd} 21010.2n {1*vdd} 25410n {1*vdd} 25410.2n {0*vdd} 29810n {0*vdd} 29810.2n {1*vdd} 34210n {1*vdd} 34210.2n {0*vdd} 38610n {0*vdd} 38610.2n {1*vdd} 43010n {1*vdd} 43010.2n {0*vdd})
+vrow0 row0_s 0 pwl(0 0 {tstart2-150n} 0 {tstart2-150n+0.2n} {vdd}
++ {tstart3-150n} {vdd} {tstart3-150n+0.2n} 0
++ {tstart4-150n} 0 {tstart4-150n+0.2n} {vdd}
++ {tstart5-150n} {vdd} {tstart5-150n+0.2n} 0
++ {tstart6-150n} 0 {tstart6-150n+0.2n} {vdd}
++ {tstart7-150n} {vdd} {tstart7-150n+0.2n} 0
++ {tstart8-150n} 0 {tstart8-150n+0.2n} {vdd}
++ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
 rrow0 row0_s row0 1k
-vrow1 row1_s 0 pwl(0 0 16610n {0*vdd} 16610.2n {1*vdd} 25410n {1*vdd} 25410.2n {0*vdd} 34210n {0*vdd} 34210.2n {1*vdd} 43010n {1*vdd} 43010.2n {0*vdd})
+vrow1 row1_s 0 pwl(0 0 {tstart3-150n} 0 {tstart3-150n+0.2n} {vdd}
++ {tstart5-150n} {vdd} {tstart5-150n+0.2n} 0
++ {tstart7-150n} 0 {tstart7-150n+0.2n} {vdd}
++ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
 rrow1 row1_s row1 1k
-vrow2 row2_s 0 pwl(0 0 25410n {0*vdd} 25410.2n {1*vdd} 43010n {1*vdd} 43010.2n {0*vdd})
+vrow2 row2_s 0 pwl(0 0 {tstart5-150n} 0 {tstart5-150n+0.2n} {vdd}
++ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
 rrow2 row2_s row2 1k
-vrow3 row3_s 0 pwl(0 0 43010n {0*vdd} 43010.2n {1*vdd})
+vrow3 row3_s 0 pwl(0 0 {tstart9-150n} 0 {tstart9-150n+0.2n} {vdd})
 rrow3 row3_s row3 1k
 
 * cells (0,0) to (8,0) from 10 to 50 fF
@@ -30,10 +64,10 @@ xdut vdd 0 vplate clk rst_n meas start row0 row1 row2 row3 idle idle idle idle i
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 + c0=10 c1=15 c2=20 c3=25 c4=30 c5=35 c6=40 c7=45 c8=50
 
-.tran 2n 47.31u
+.tran 5n {tstart9+3.9u}
 .control
 save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start)
-+ i(vtc10) i(vtc15) i(vtc20) i(vtc25) i(vtc30) i(vtc35) i(vtc40) i(vtc45) i(vtc50)
++ v(tc10) v(tc15) v(tc20) v(tc25) v(tc30) v(tc35) v(tc40) v(tc45) v(tc50)
 run
 let tclk0 = 25.1e-9
 let tper = 50e-9
@@ -49,25 +83,25 @@ while cell < 9
 end
 
 * true capacitance of each cell's size
-meas tran q10 integ i(vtc10) from=$&charge_from to=$&charge_to
-meas tran q15 integ i(vtc15) from=$&charge_from to=$&charge_to
-meas tran q20 integ i(vtc20) from=$&charge_from to=$&charge_to
-meas tran q25 integ i(vtc25) from=$&charge_from to=$&charge_to
-meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
-meas tran q35 integ i(vtc35) from=$&charge_from to=$&charge_to
-meas tran q40 integ i(vtc40) from=$&charge_from to=$&charge_to
-meas tran q45 integ i(vtc45) from=$&charge_from to=$&charge_to
-meas tran q50 integ i(vtc50) from=$&charge_from to=$&charge_to
+meas tran v10 find v(tc10) at=$&cap_read_at
+meas tran v15 find v(tc15) at=$&cap_read_at
+meas tran v20 find v(tc20) at=$&cap_read_at
+meas tran v25 find v(tc25) at=$&cap_read_at
+meas tran v30 find v(tc30) at=$&cap_read_at
+meas tran v35 find v(tc35) at=$&cap_read_at
+meas tran v40 find v(tc40) at=$&cap_read_at
+meas tran v45 find v(tc45) at=$&cap_read_at
+meas tran v50 find v(tc50) at=$&cap_read_at
 let caps = vector(9)
-let caps[0] = abs(q10) * 1e15
-let caps[1] = abs(q15) * 1e15
-let caps[2] = abs(q20) * 1e15
-let caps[3] = abs(q25) * 1e15
-let caps[4] = abs(q30) * 1e15
-let caps[5] = abs(q35) * 1e15
-let caps[6] = abs(q40) * 1e15
-let caps[7] = abs(q45) * 1e15
-let caps[8] = abs(q50) * 1e15
+let caps[0] = cap_reference_ff * v10 / (1 - v10)
+let caps[1] = cap_reference_ff * v15 / (1 - v15)
+let caps[2] = cap_reference_ff * v20 / (1 - v20)
+let caps[3] = cap_reference_ff * v25 / (1 - v25)
+let caps[4] = cap_reference_ff * v30 / (1 - v30)
+let caps[5] = cap_reference_ff * v35 / (1 - v35)
+let caps[6] = cap_reference_ff * v40 / (1 - v40)
+let caps[7] = cap_reference_ff * v45 / (1 - v45)
+let caps[8] = cap_reference_ff * v50 / (1 - v50)
 let cell = 0
 while cell < 9
   let cap = caps[cell]

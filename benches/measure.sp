@@ -16,7 +16,7 @@ vrst rst_s 0 {vdd}
 rrst rst_s rst_n 1k
 vmeas meas_s 0 {vdd}
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 310n 0 310.2n {vdd} 510n {vdd} 510.2n 0)
+vstart start_s 0 pwl(0 0 110n 0 110.2n {vdd} 310n {vdd} 310.2n 0)
 rstart start_s start 1k
 vpre pre_s 0 {vdd}
 rpre pre_s pre 1k
@@ -31,9 +31,9 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 * logic state: measurement mode, awake and idle
 .include $ROOT/build/logic/awake.ic
 
-.tran 2n 4.5u
+.tran 2n 4u
 .control
-save v(xdut.pvp) v(xdut.trip) v(xdut.mn) v(xdut.dis) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vdd) i(vpl) i(vtc30)
+save v(xdut.pvp) v(xdut.trip) v(xdut.mn) v(xdut.dis) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vdd) i(vpl) v(tc30)
 run
 let tclk0 = 25.1e-9
 let tper = 50e-9
@@ -63,8 +63,8 @@ meas tran mnpeak max v(xdut.mn) from=$&te0 to=$&ttrip
 echo "mn_peak_v = $&mnpeak"
 
 * true capacitance of the 30 fF cell
-meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
-let cap = abs(q30) * 1e15
+meas tran v30 find v(tc30) at=$&cap_read_at
+let cap = cap_reference_ff * v30 / (1 - v30)
 echo "cap_ff = $&cap"
 .endc
 .end

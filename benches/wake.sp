@@ -7,14 +7,18 @@ tetcap wake, RTL logic in d_cosim
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
+.include $ROOT/build/logic/timing.inc
 
 * measurement pins
-* The first START comes exactly 150 clock cycles after MEAS, the shortest wait that the
-* sequencer accepts, and the second long after the bias has settled.
-vmeas meas_s 0 pwl(0 0 300n 0 300.2n {vdd})
+* The first START comes exactly at the wake time, the shortest wait that the sequencer
+* accepts, and the second right after the first measurement, with the bias settled.
+.param tmeas=300n
+.param tstart1={tmeas + wake_cycles*50n}
+.param tstart2={tstart1 + 4u}
+vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 7800n 0 7800.2n {vdd} 8000n {vdd} 8000.2n 0
-+ 16600n 0 16600.2n {vdd} 16800n {vdd} 16800.2n 0)
+vstart start_s 0 pwl(0 0 {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
++ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0)
 rstart start_s start 1k
 
 * cell (0,0) at 30 fF
@@ -24,9 +28,9 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 + en_off en_off en_off en_off en_off en_off en_off en_off
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap c0=30
 
-.tran 2n 20.7u
+.tran 5n {tstart2+3.9u}
 .control
-save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vtc30)
+save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc30)
 run
 let tclk0 = 25.1e-9
 let tper = 50e-9
@@ -54,8 +58,8 @@ if first_time gt 4
 end
 echo "code_delta = $&delta"
 
-meas tran q30 integ i(vtc30) from=$&charge_from to=$&charge_to
-let cap = abs(q30) * 1e15
+meas tran v30 find v(tc30) at=$&cap_read_at
+let cap = cap_reference_ff * v30 / (1 - v30)
 echo "cap_ff = $&cap"
 .endc
 .end

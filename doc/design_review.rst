@@ -125,3 +125,88 @@ Second reading
      - measure bench runs with the PRE pin held high (rows main_typical and main_corners).
        The logic testbench holds PRE, SAE and WE high through measurements and expects the
        enables low.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 7
+     - The amplifier that holds VPLATE across the reference resistor is a feedback loop that
+       once oscillated, and no row showed its stability. A change of its compensation or
+       load would pass unnoticed.
+     - Missing stability row
+     - Row bias_loop_stability, 60 degrees or more at every corner.
+     - biasloop bench, loop broken inside the amplifier with double injection, at every
+       corner (row bias_loop_stability).
+   * - 8
+     - No noise figure existed. ngspice's devices are silent in transient, so every code
+       in sign-off is noiseless.
+     - Missing figure
+     - The code noise of a 30 fF reading is estimated from .noise: the units, the bias and
+       its resistor over the count, the detector at the trip and the kT/C left on MN. The
+       figure says that it is an estimate.
+     - noise bench at every corner, held to 0.3 step as the project's own row noise.
+   * - 9
+     - The first cut's CI spent 258 CPU-minutes of bench runs, about 130 minutes on a
+       2-core machine, past the 120-minute limit of a CI run.
+     - Blocks CI on 2 cores
+     - A fast bias wake and a 40-cycle wait, benches timed from the RTL's wait, START
+       every 80 cycles, a 5 ns step cap in the RTL benches and the checkerboard, and a
+       shorter measure run.
+     - CPU time of every bench run and their sum from the CI run, in the README.
+   * - 10
+     - The bias settled in 6.25 us at ss after a supply ramp (row bias_startup, at most
+       5 us) and woke in 6.4 us, because vbn moved with the unit devices' own time
+       constant at a nanoampere.
+     - Misses bias_startup
+     - See the bias section of the design notes for the attempts and the design kept.
+     - startup bench (row bias_startup, wake_us printed) and wake bench (row wake_code) at
+       every corner.
+   * - 11
+     - Code 63 means no trip in 64 cycles, a short but also any cell above the range, and
+       a bitmap shows both alike.
+     - Misleads failure analysis
+     - The bitmap builder marks 63 as "short or over range".
+     - Not built yet. The bitmap builder and its test with an over-range cell are listed
+       in signoff/pending.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The named CPU levers left about 190 CPU-minutes once the model, its fault's reruns
+       and the flow are added, above the budget of 150.
+     - Blocks CI on 2 cores
+     - A CPU share for each bench, summing to 140, with 180 as the ceiling.
+     - CPU time of every bench run from the CI run, in the README, against the shares.
+   * - 13
+     - The wake target was set on the unit gate voltage. In weak inversion 2% of vbn is 25
+       to 38% of the unit current, so a wait sized from it fails wake_code.
+     - Sets the wake wrong
+     - The target is the unit current within 2%.
+     - startup bench, wake_us measured on the summed current of 33 unit stacks.
+   * - 16
+     - The crossings crossed only supply and temperature, while the specification also asks
+       for fast and hot at low supply and passives against transistors, and the sense
+       amplifier had no crossing.
+     - Corners not closed
+     - Corners of their own for the flipped passives in a configuration outside signoff/,
+       and the checkerboard bench among the crossings.
+     - ``make crossings``, results in doc/crossings.md.

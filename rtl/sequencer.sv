@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 150
+    parameter int WAKE_CYCLES = 40
 ) (
     input  logic        clk,
     input  logic        rst_n,

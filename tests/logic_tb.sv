@@ -6,7 +6,7 @@ module logic_tb;
     localparam real PERIOD = 50.0;
     localparam real SKEW = 10.0;
     localparam real NEVER = 1.0e6;
-    localparam int WAKE_CYCLES = 150;
+    localparam int WAKE_CYCLES = 40;
     localparam int MEASURE_CYCLES = 76;
 
     localparam int IDLE = 0;

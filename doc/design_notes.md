@@ -43,7 +43,60 @@ cascoded replicas.
 
 **Follower on vbn.** A source follower meant to speed up vbn rang against the cascode
 poles, and with its gate precharged the wake overshot to 1 V and then relaxed in bursts.
-It was taken out. vbn still settles in 6.25 us at ss after a supply ramp, against 5 us.
+It was taken out.
+
+**Wake limited by the slew of vbn.** After pd fell, vbn rose at about 55 mV/us at ss and the
+unit current took 6.4 us to come within 2%. The feeds charge the gates of 100 replicas and
+32 units, and a replica at the unit's current density has the unit's own ratio of current
+to gate capacitance, so more replicas cannot shorten it. The reference loop, vbnc and vbn
+now stay on while pd is high, and pd switches only the detector's bias. The bias draws 1.4
+to 2.0 uA while MEAS is low.
+
+**Ib overshoot at wake.** With the Ib sink switched at its drain and mirrored from ng, Ib
+overshot by 47% and took 1.5 us at ss, because the wide sink's turn-on moved ng, which also
+sets the OTA tail. The sink now has its own master of two W 2 diodes. A single W 4 diode gave
+Ib 16% low, since W 4 and W 2 devices differ in threshold.
+
+**Start-up after a supply ramp.** With the loop always on, the ramp still took 8 us at ss.
+A kick of four pass-unit copies now drives vbn until a cascoded W 32, L 0.5 detector outruns
+its feed of a 24th of a pass unit. The bias settles in 2.8 us at ss.
+
+**Kick never released.** A W 8, L 0.5 detector against a sixth of a pass unit balanced its
+feed at the final vbn, and the kick cycled. Short nMOS devices carry far less than their W/L
+suggests (W 4, L 0.5 carries 6 to 10 unit currents at the unit's vbn, for 32 times the W/L).
+The feed is now a stack of W 1 devices and the detector is four times wider.
+
+**Bias loop margin.** The first biasloop run gave 46.6 degrees at tt, with the crossover at
+0.73 MHz close to the pole at s and the Miller capacitor's right-half-plane zero. One tail
+device and 400 kOhm in series with the Miller capacitor give 66 to 74 degrees.
+
+**First measurement after normal mode reads low.** In the RTL benches the logic's outputs
+start at 0 in the operating point, so both steering switches are off until the first clock
+edge. When disb rises at 25 ns, vbn moves up 7 mV and vbnc 76 mV at tt, and they take about
+2.5 us to recover. Apart from that bench effect, the first measurement after normal mode
+reads 0.03 to 0.12 step below the next one at ss, with every bias node equal within 0.03 mV
+during the count. The bit lines and the test site start from other levels (bl0 at 0.08 V
+against 0.46 V). The cause was not found. The offset is far inside the wake_code row, and
+it lands on the first cell of the linearity bench.
+
+## Noise
+
+**Detector noise over its unity-gain bandwidth.** The first estimate integrated the
+detector's input noise at the trip up to its unity-gain frequency (193 MHz at tt), which
+gave 0.29 step for the detector alone and 0.31 step in all. Near its trip the detector
+integrates the falling MN ramp, so it averages its input noise over its own delay (about
+290 ns at tt). The noise bench now measures that delay on a ramp at the count slope and
+weights the input noise with sinc^2 over it and with the auto-zero's double-sampling
+weight. The detector term is 0.06 step at tt.
+
+**MN capacitance.** MN measures 679 fF at tt with the extracted core (584 fF on the
+schematic), against the 350 fF of the plan. The reference device's gate (W 40, L 1) adds
+about 230 fF. One step is 1.6 mV at MN, and the detector and auto-zero noise in steps grow
+in proportion. The transfer does not depend on it.
+
+**Trip search.** Every operating point of the noise bench needs gmin stepping, so an
+81-point DC sweep across the trip took 57 s. A bisection of 10 operating points now finds
+the trip.
 
 ## Switches
 
@@ -111,3 +164,28 @@ clock edges with a 10 ns step, so the step stays at 2 ns. With the gate-level lo
 microsecond of the whole circuit takes about 4.5 minutes of CPU time on this machine, KLU
 and Gear integration gave no gain, and the measure bench therefore starts with the logic
 already awake.
+
+## Core layout
+
+**Devices drawn at the origin.** The kit's Magic generators reset the edit box, so every
+device of the first script landed at (0,0). Each device type is now drawn once into its own
+cell and placed as an instance.
+
+**Switch pMOS drawn wide.** With only the top gate contact, the pfet_01v8 generator drew
+W 0.42 as W 0.715, because the poly and diffusion dogbones overlapped. The switch pMOS is now
+drawn with both gate contacts.
+
+**Latch-up rule in the unit array.** Magic's LU.2 rule flagged the centre units, more than
+15 um from a substrate tap. A tap strip now crosses the array between rows 4 and 5.
+
+**Port labels on via layers.** Labels placed over a via landed on via2 or mcon (vbnc, vss),
+so LVS did not see the ports. They now sit on plain metal3.
+
+**Small Magic DRC slips.** Contact slivers at the tap-ring corners and a met1 minimum-area
+error on the inverter's spare gate pad. The contact strips now end at the corners and the
+pad is wider.
+
+**Extracted core reads higher.** In the code30 bench at tt the extracted core reads 0.4 step
+higher than the schematic (code_frac 26.40 against 26.01). The isum wiring (67 fF) follows
+MN through the steering switch, and the reference's finger split moves the trip voltage by
+2.8 mV. The shift is a fixed offset, which the two-point calibration removes.
