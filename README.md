@@ -37,7 +37,7 @@ started, so its own capacitance, the bit line and the detector's offset drop out
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VPLATE | supply | VDD/2, the plate in normal operation and the measurement step |
 | CLK, RST_N | in | 20 MHz clock, asynchronous reset, active low |
-| MEAS | in | measurement mode; low powers the bias down and runs the memory normally |
+| MEAS | in | measurement mode; low powers the detector's bias down and runs the memory normally |
 | START | in | starts one measurement, rising edge |
 | ROW[3:0], COL[3:0] | in | cell address, stable from START until BUSY rises |
 | WL_REQ | in | word-line request in normal operation |
@@ -50,8 +50,10 @@ started, so its own capacitance, the bit line and the detector's offset drop out
 
 ## Measurement
 
-Raise MEAS, wait at least 150 clock cycles (7.5 us) for the bias to wake, then raise START.
-A START that comes earlier is ignored. Every measurement takes 76 cycles, 3.80 us at 20 MHz,
+Raise MEAS, wait at least 40 clock cycles (2 us) for the detector's bias to wake, then raise
+START. A START that comes earlier is ignored. The reference loop and the unit bias stay on
+while MEAS is low, so the unit current needs no wake, and the bias draws 1.4 to 2.0 uA in
+normal mode. Every measurement takes 76 cycles, 3.80 us at 20 MHz,
 from START to DONE. CODE holds the result while DONE is high.
 
 | Phase | Cycles | What happens |
