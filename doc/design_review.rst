@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan of tetcap was reviewed before design work by reviewers who had no part in it. A
-second reading of the plan followed with five more cases. The table keeps each fault found,
-its fix and the test or run in this project that covers it. Every bench named here runs in
-``signoff run signoff/tetcap.toml`` at the five corners unless the row says otherwise.
+second reading of the plan followed with five more cases. The first cut was then reviewed
+from its netlists, benches and CI run, and the plan for the drawn core was read once more.
+The tables keep each fault found, its fix and the test or run in this project that covers
+it. Every bench named here runs in ``signoff run signoff/tetcap.toml`` at the five corners
+unless the row says otherwise. Findings 14 and 15 concern the model and the logic fault,
+which are not built yet.
 
 Plan review
 -----------
@@ -167,7 +170,10 @@ Review of the first cut
        5 us) and woke in 6.4 us, because vbn moved with the unit devices' own time
        constant at a nanoampere.
      - Misses bias_startup
-     - See the bias section of the design notes for the attempts and the design kept.
+     - The reference loop, vbnc and vbn stay on while MEAS is low (1.4 to 2.0 uA), pd
+       switches only the detector's bias, and a kick drives vbn after a supply ramp. The
+       sequencer waits 40 cycles (2 us) after MEAS, against a detector-bias wake of at most
+       0.74 us.
      - startup bench (row bias_startup, wake_us printed) and wake bench (row wake_code) at
        every corner.
    * - 11

@@ -3,7 +3,7 @@
 tetcap is an in-array capacitance meter for the 16x16 1T1C embedded memory of a SKY130
 microcontroller. It reads the storage capacitance of any one cell as a 6-bit code, so that
 failure analysis gets an analog bitmap beside the pass/fail map. A cell of 30 fF reads about
-25, and one code step is about 1.2 fF.
+26, and one code step is about 1.2 fF.
 
 The meter moves the cell's charge onto a measurement node (MN) by stepping the plate from 0
 to VPLATE (VDD/2), and removes it again with a clocked unit current. The number of clocks
@@ -80,79 +80,114 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), in the CI run of
-`signoff run signoff/tetcap.toml` on this machine. The whole circuit runs with the
-gate-level logic on transistors in the measure bench, and with the RTL in d_cosim behind kit
-buffer cells in every other bench. The drawn core, the model and the logic flow are not built
-yet, so their rows are open (see signoff/pending).
+The figures below come from the CI run of commit c4ac361 on this machine (`.ci/run` in a
+fresh clone, `signoff run` on signoff/tetcap.toml and signoff/core.toml). Every bench of the
+whole circuit simulates the drawn core from its extracted netlist (Magic, capacitance only)
+and the other blocks from their schematics, with estimated wire loads. The measure bench runs
+the gate-level logic on transistors, and every other bench of the whole circuit runs the RTL
+in d_cosim behind kit buffer cells. The block benches (azloop, biasloop, startup, noise,
+plateswitch) simulate schematics only. The core bench simulates the extracted core alone,
+with the bias and detector as schematics. The margin is the distance to the limit at the
+worst corner, in the row's unit.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | 25 | 33 | 19 | 26 | 26 |
-| True capacitance of the 30 fF cell, fF (wake bench) | | 30.0 | 35.2 | 25.4 | 30.0 | 30.0 |
-| INL, 10 to 50 fF, endpoint fit, step | at most 1 | 0.040 | 0.029 | 0.081 | 0.090 | 0.026 |
-| Calibrated error, share of the limit | at most 1 | 0.30 | 0.34 | 0.51 | 0.50 | 0.38 |
-| Calibrated error, fF (stretch) | at most 1 | 0.60 | 0.68 | 1.11 | 1.00 | 0.77 |
-| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | 0.41 | | | | |
-| Code of an open cell | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| Code of a 10 kOhm short | 63 | 63 | 63 | 63 | 63 | 63 |
-| Checkerboard errors, bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| Measurement time, us | at most 4 | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 |
-| Supply current while measuring, uA | at most 50 at tt | 14.5 | 11.3 | 18.7 | 10.8 | 15.2 |
-| Auto-zero phase margin, degrees | at least 60 | 78.8 | 78.9 | 78.9 | 80.0 | 77.6 |
-| Bias settling after a 10 us supply ramp, us | at most 5 | 2.73 | **6.25** | 1.67 | 3.35 | 3.63 |
-| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 | 0.00 | 0.42 | 0.00 | 0.00 | 0.00 |
-| Plate switch resistance, ohm | at most 100 | 14.8 | 48.0 | 9.9 | 19.1 | 10.3 |
-| Code change when started at the minimum wake time | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| Row | Limit | Netlist | tt | ss | ff | sf | fs | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | extracted core | 26 | 33 | 20 | 27 | 26 | 3 at tt, 2 at ss |
+| INL, 10 to 50 fF, endpoint fit, step | at most 1 | extracted core | 0.103 | 0.062 | 0.070 | 0.144 | 0.084 | 0.856 at sf |
+| Calibrated error, share of the limit | at most 1 | extracted core | 0.30 | 0.32 | 0.42 | 0.38 | 0.19 | 0.58 at ff |
+| Calibrated error, fF (stretch) | at most 1 | extracted core | 0.60 | 0.74 | 0.85 | 0.77 | 0.38 | 0.15 at ff |
+| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | extracted core | 0.451 | | | | | 0.549 at tt |
+| Code of an open cell | at most 1 | extracted core | 0 | 0 | 0 | 0 | 0 | 1 |
+| Code of a 10 kOhm short | 63 | extracted core | 63 | 63 | 63 | 63 | 63 | 0 (63 is the top code) |
+| Checkerboard errors, bits | 0 | extracted core | 0 | 0 | 0 | 0 | 0 | 0 (read margin 283 mV at ss) |
+| Measurement time, us | at most 4 | extracted core | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 | 0.23 at ss |
+| Supply current while measuring, uA | at most 50 at tt | extracted core | 14.6 | 11.4 | 18.7 | 11.1 | 15.6 | 35.4 at tt |
+| Auto-zero phase margin, degrees | at least 60 | schematic | 80.4 | 80.7 | 80.5 | 81.3 | 79.6 | 19.6 at fs |
+| Bias loop phase margin, degrees | at least 60 | schematic | 70.5 | 73.5 | 66.3 | 71.7 | 70.7 | 6.3 at ff |
+| Bias settling after a 10 us supply ramp, us | at most 5 | schematic | 0.37 | 2.77 | 1.33 | 2.13 | 0.31 | 2.23 at ss |
+| Code noise at 30 fF, estimate from .noise, step | at most 0.3 (own row) | schematic | 0.152 | 0.168 | 0.131 | 0.178 | 0.132 | 0.122 at sf |
+| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 (own row) | extracted core | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 1 |
+| Plate switch resistance, ohm | at most 100 (own row) | schematic | 14.8 | 48.0 | 9.9 | 19.1 | 10.3 | 52 at ss |
+| Code change when started at the minimum wake time | at most 1 (own row) | extracted core | 0 | 0 | 0 | 0 | 0 | 1 |
+| Code of a 30 fF cell from the core's current (core bench) | 16 to 35 | extracted core alone | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 2.9 at ss |
 
-The bias settles in 6.25 us at ss and misses its row, which is open. The supply current is
-judged at tt only. The measure bench also prints the step of MN when the discharge current
-is steered in (tt -15 mV, ss -34 mV, ff -0.1 mV, sf -9 mV, fs -23 mV), which the auto-zero
-loop absorbs during PRECHARGE, and the highest MN voltage after the plate step (0.60 V at
-ss).
+The supply current is judged at tt only, and the other corners are printed. The code noise
+is an estimate from small-signal .noise analyses at the operating points of the measurement,
+because ngspice's devices are silent in transient, so every code above is noiseless. Its
+largest terms are the units' current noise over the count and the noise that auto-zero
+leaves on MN.
+
+The benches print more figures than the rows judge. The true capacitance of the 30 fF cell,
+from a kit capacitor in the same run, is 30.0 fF at tt, sf and fs, 35.1 fF at ss and 25.4 fF
+at ff. The unit current is 0.90 nA at tt (0.74 to 1.08 nA over corners, startup bench), and
+the bias draws 1.4 to 2.0 uA while MEAS is low. The highest MN voltage after the plate step
+is 0.63 V (fs). The code of the first measurement after MEAS and the settled code differ by
+at most 0.21 step of code_frac (ff). The drawn core measures 55.0 x 49.7 um, with DRC clean
+in KLayout and Magic and LVS matched (signoff/core.toml ends SIGNOFF PASS).
+
+`make crossings` runs each block's shortest bench at five crossings of the specification's
+ranges outside CI. Every row holds there (doc/crossings.md).
 
 ## Use
 
 You need the tools of this machine's image: ngspice 45, Yosys with read_slang, Icarus
-Verilog 13, Python 3.11 with pytest, and `signoff`, the project's sign-off tool, installed
-at /opt/signoff. The PDK must be at `$PDK_ROOT/sky130A`.
+Verilog 13, Magic 8.3, Netgen, KLayout, Python 3.11 with pytest, and `signoff`, the
+project's sign-off tool, installed at /opt/signoff. The PDK must be at `$PDK_ROOT/sky130A`.
 
 ```
 make measure     # one 30 fF measurement at tt, prints the code
-make test        # the Python tests, then signoff run signoff/tetcap.toml
+make test        # the Python tests, then signoff run on both configurations
 ```
 
-`make sim BENCH=wake CORNER=ss` runs one bench at one corner. `.ci/run` installs pytest,
-builds everything from source, runs `make test` and prints signoff/pending.
+| Target | What it does |
+|---|---|
+| `make logic` | synthesizes the logic and writes its SPICE view and the benches' wake time |
+| `make layout` | draws the core in Magic into build/layout |
+| `make sim BENCH=wake CORNER=ss` | runs one bench at one corner |
+| `make crossings` | runs the block benches at the corner crossings, about 18 minutes, and rewrites doc/crossings.md |
+| `make doc/core_layout.png` | renders the layout picture with KLayout's Python module (`$PYTHON_EXE`) |
+
+`.ci/run` installs pytest, checks the tools, builds everything from source, runs `make test`
+and prints signoff/pending.
 
 ## Sign-off
 
-`signoff run signoff/tetcap.toml` holds every figure to the specification at five corners
-(tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt. Its last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list,
-signoff/pending, which also lists every part of the specification not built yet. The CI
-run above ends SIGNOFF OPEN.
+`signoff run signoff/tetcap.toml` holds every figure of the whole circuit to the
+specification at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt.
+`signoff run signoff/core.toml` checks the drawn core: DRC, LVS and the core bench on its
+extracted netlist at the same corners. The last line of each is the verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list,
+signoff/pending, which also lists every part of the specification not built yet. In the CI
+run above the whole circuit ends SIGNOFF OPEN (the model and logic rows are not built) and
+the core ends SIGNOFF PASS.
 
-The CI run took 30 minutes of wall time on this machine's 8 cores (`.ci/run`, 1826 s from
-`make clean` to the verdict). Each bench run is one ngspice thread. Its time below is the wall
-time of one run in that CI run, with all 8 cores busy.
+## Run time
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| measure (gate-level logic) | 5 corners | 9.6 to 14.2 min (10.5 min at tt) |
-| code30 | 30 mismatch samples at tt | 1.9 to 2.5 min |
-| linearity | 5 corners | 7.9 to 8.7 min |
-| defects | 5 corners | 4.8 to 5.0 min |
-| wake | 5 corners | 3.4 to 3.6 min |
-| checkerboard | 5 corners | 5.1 to 6.2 min |
-| startup | 5 corners | 6 to 8 s |
-| azloop | 5 corners | 3 to 5 s |
-| plateswitch | 5 corners | under 1 s |
+The CI run took 1506 s of wall time on this machine's 8 cores, from `make clean` to the last
+verdict. Each bench run is one ngspice thread, and its time below is the wall time of that
+run (its log's time less its deck's) in the CI run, with all 8 cores busy.
 
-One measure run at tt takes 10.5 minutes in CI (9.1 minutes of CPU time when run alone by `signoff sim` at tt), against a budget of 5 minutes, although the bench
-starts with the logic awake in measurement mode (the wake bench covers the 150-cycle wake).
-One microsecond of the whole circuit with the gate-level logic costs about 4.5 minutes of CPU
-time, and KLU or Gear integration gave no gain. This is listed in signoff/pending.
+| Bench | Runs | Time of one run, min | CPU-minutes |
+|---|---|---|---|
+| measure (gate-level logic) | 5 corners | 10.9 to 15.7 | 63.5 |
+| code30 | 30 mismatch samples at tt | 0.9 to 1.4 | 35.0 |
+| linearity | 5 corners | 6.5 to 7.1 | 34.2 |
+| checkerboard | 5 corners | 4.1 to 4.8 | 22.5 |
+| defects | 5 corners | 3.5 to 4.0 | 18.4 |
+| wake | 5 corners | 1.4 to 1.6 | 7.8 |
+| noise | 5 corners | 0.6 to 0.8 | 3.5 |
+| biasloop, startup, azloop, plateswitch | 5 corners each | under 0.3 | 2.1 |
+| core (signoff/core.toml) | 5 corners | under 0.2 | 0.5 |
+| plate_switch fault | 5 corners | under 0.1 | 0.0 |
+| Sum | | | 187.4 |
+
+The budget is 150 CPU-minutes for all bench runs of one CI run, with no run over 8 minutes
+and one measure run at most 5 minutes. It is not met. The sum is 187.4 and the longest run
+is 15.7 minutes (measure at fs). One measure run at tt takes 7.0 minutes alone, of which
+3.3 minutes is ngspice's netlist expansion and parsing, which grow with the square of the
+device count (the gate-level logic is 2,500 of its 3,300 transistors). With 8 runs at once
+each run slows by up to 2 times. Both misses are listed in signoff/pending with the
+attempts made.
 
 ## Files
 
@@ -164,5 +199,7 @@ time, and KLU or Gear integration gave no gain. This is listed in signoff/pendin
 | benches/ | ngspice testbenches, one a measurement, and their include files |
 | tetcap/ | Python measurement scripts (INL and calibrated error) |
 | tests/ | pytest tests, the logic testbench, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the Magic script of the drawn core and its picture script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration and script of the corner crossings, outside CI |
+| doc/ | design review, design notes, corner crossings and the layout picture |

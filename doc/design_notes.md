@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing tetcap, with its cause and the fix. Figures are
-from schematic simulations at the corner named.
+from simulations at the corner named, of the schematics unless the entry names the
+extracted core.
 
 ## Detector and core
 
@@ -164,6 +165,37 @@ clock edges with a 10 ns step, so the step stays at 2 ns. With the gate-level lo
 microsecond of the whole circuit takes about 4.5 minutes of CPU time on this machine, KLU
 and Gear integration gave no gain, and the measure bench therefore starts with the logic
 already awake.
+
+**True capacitance moved with the time step.** The charge integral of a stepped kit
+capacitor read 30.39 fF at a 2 ns step cap and 29.50 fF at 5 ns for the same 30.0 fF cell,
+because ngspice falls back to backward Euler at the step's breakpoints. Each kit capacitor
+now forms a divider with an ideal 100 fF reference, and the divided level follows from
+charge balance alone. It reads 30.0 fF at any step cap, which let the RTL benches and the
+checkerboard run with a 5 ns cap (code_frac within 0.004 step of the 2 ns run, same read
+margin in the checkerboard).
+
+**Measure bench over its CPU budget.** One measure run at tt took 7.0 minutes alone (a run
+to 4.2 us, before the last 0.2 us was cut) and 11.7 minutes in the CI run, against 5
+minutes. Three attempts were made. Starting the logic awake from set
+flip-flop states (first cut) left 9.1 minutes. Starting at 110 ns, stopping 0.1 us after
+DONE and a 6-bit wake counter saved about 7%. A 10 ns step cap lost DONE, and a 5 ns cap
+moved idd_ua by 14%, so the measure bench keeps 2 ns. ngspice's own accounting shows why
+little is left: of 421 s, 157 s is subcircuit and parameter expansion and 41 s is parsing.
+The kit's device models expand every transistor into about 200 lines, and the expansion
+time grows with the square of the device count (1.8 s for 400 devices, 24 s for 1,600).
+The gate-level logic is 2,500 of the deck's 3,300 transistors, so meeting 5 minutes needs
+about half the logic's transistors or a faster expansion in the simulator.
+
+**CI over its CPU budget.** The first cut's CI spent 258 CPU-minutes of bench runs. Three
+attempts brought it to 187.4 in the CI run of c4ac361, against 150. The bias now needs no
+wake for the unit current, so the sequencer waits 40 cycles instead of 150, and every RTL
+bench takes its START times from the RTL's wait and starts a cell every 80 cycles instead
+of 88. The RTL benches and the checkerboard run with a 5 ns step cap, once the true
+capacitance no longer depended on the step. That gave 26% fewer time points in code30, and
+the checkerboard runs 24% faster than with its old 1 ns cap. The measure run was shortened
+as above. A stopped clock in the checkerboard saved only 10% and moved the sense
+amplifier's reference from 0.45 V to 0.90 V, so it was not kept. The measure bench alone is
+63.5 CPU-minutes of the 187.4, and every run slows by up to 2 times with 8 runs at once.
 
 ## Core layout
 
