@@ -53,8 +53,8 @@ started, so its own capacitance, the bit line and the detector's offset drop out
 Raise MEAS, wait at least 40 clock cycles (2 us) for the detector's bias to wake, then raise
 START. A START that comes earlier is ignored. The reference loop and the unit bias stay on
 while MEAS is low, so the unit current needs no wake, and the bias draws 1.4 to 2.0 uA in
-normal mode. Every measurement takes 76 cycles, 3.80 us at 20 MHz,
-from START to DONE. CODE holds the result while DONE is high.
+normal mode. Every measurement takes 76 cycles, 3.80 us at 20 MHz, from START to DONE. CODE
+holds the result while DONE is high.
 
 | Phase | Cycles | What happens |
 |---|---|---|
@@ -115,7 +115,9 @@ The supply current is judged at tt only, and the other corners are printed. The 
 is an estimate from small-signal .noise analyses at the operating points of the measurement,
 because ngspice's devices are silent in transient, so every code above is noiseless. Its
 largest terms are the units' current noise over the count and the noise that auto-zero
-leaves on MN.
+leaves on MN. Before the bench was written, a one-resistor deck showed that the kit's
+res_high_po makes thermal noise in .noise (41.17 nV/rtHz for 102.2 kOhm at tt and 27 C,
+equal to 4kTR).
 
 The benches print more figures than the rows judge. The true capacitance of the 30 fF cell,
 from a kit capacitor in the same run, is 30.0 fF at tt, sf and fs, 35.1 fF at ss and 25.4 fF
