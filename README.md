@@ -188,8 +188,9 @@ and one measure run at most 5 minutes. It is not met. The sum is 187.4 and the l
 is 15.7 minutes (measure at fs). One measure run at tt takes 7.0 minutes alone, of which
 3.3 minutes is ngspice's netlist expansion and parsing, which grow with the square of the
 device count (the gate-level logic is 2,500 of its 3,300 transistors). With 8 runs at once
-each run slows by up to 2 times. Both misses are listed in signoff/pending with the
-attempts made.
+each run slows by up to 2 times. A machine with 2 cores runs 2 at once, so its runs should
+be nearer the times alone, but no CI run was made on one. Both misses are listed in
+signoff/pending with the attempts made.
 
 ## Files
 
