@@ -180,9 +180,10 @@ Review of the first cut
      - Code 63 means no trip in 64 cycles, a short but also any cell above the range, and
        a bitmap shows both alike.
      - Misleads failure analysis
-     - The bitmap builder marks 63 as "short or over range".
-     - Not built yet. The bitmap builder and its test with an over-range cell are listed
-       in signoff/pending.
+     - The bitmap builder marks 63 as "short or over range", and the datasheet says which
+       range each unit count gives.
+     - tests/test_bitmap.py, with a shorted and an over-range cell that both read 63 and
+       get that label. The model bench prints the full scale for 12, 24 and 32 units.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -208,6 +209,20 @@ Review of the plan for the drawn core
      - Sets the wake wrong
      - The target is the unit current within 2%.
      - startup bench, wake_us measured on the summed current of 33 unit stacks.
+   * - 14
+     - The planned logic fault, a trip register left set through RELEASE, is already masked
+       by the latency window, so no output changes and the fault would not be caught.
+     - Faults check fails
+     - A fault that changes behaviour: ``found`` is not cleared when a new measurement is
+       accepted, so a second measurement keeps the first code.
+     - tests/faults/found_not_cleared.patch, caught by the logic bench (row logic_bench).
+   * - 15
+     - The planned model-moving fault was a patch to the core, which no longer reaches any
+       simulation once the core is drawn, and model and transistors would move together.
+     - Faults check fails
+     - The fault goes into the switches, which stay schematic: one column switch has its
+       body on MN. It is caught through the model's own full-range row.
+     - tests/faults/column_switch_body.patch, caught by the model bench (row model_inl).
    * - 16
      - The crossings crossed only supply and temperature, while the specification also asks
        for fast and hot at low supply and passives against transistors, and the sense

@@ -8,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, load_script
+from conftest import ROOT, flat_parameters, load_script
 
 BUILD = ROOT / "build" / "logic"
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("clock_gate", "counter", "sequencer", "tetcap_logic")]
+MODEL = ROOT / "model" / "tetcap_model.sv"
+RESET_TB = ROOT / "benches" / "reset_tb.sv"
 MAX_FREE_RUNNING_FLOPS = 25
 
 
@@ -45,17 +47,17 @@ def subckt_ports(path, name="tetcap_logic"):
     pytest.fail(f"no .subckt {name} in {path}")
 
 
-def run_bench(sources, output, defines=()):
-    """Compile and run the logic testbench, echoing its progress."""
+def run_bench(sources, output, defines=(), top="logic_tb", arguments=()):
+    """Compile and run a logic testbench, echoing its progress."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", "logic_tb", "-o", str(output)]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
     command += [f"-D{define}" for define in defines]
-    command += [str(source) for source in sources] + [str(ROOT / "tests" / "logic_tb.sv")]
+    command += [str(source) for source in sources]
     print("compiling:", " ".join(command))
     subprocess.run(command, check=True, cwd=ROOT)
 
     figures = {}
-    with subprocess.Popen(["vvp", "-n", str(output)], cwd=ROOT, stdout=subprocess.PIPE,
+    with subprocess.Popen(["vvp", "-n", str(output), *arguments], cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             print(line, end="", flush=True)
@@ -66,6 +68,19 @@ def run_bench(sources, output, defines=()):
     return figures
 
 
+def model_bench(sources, output, tmp_path, defines=()):
+    """Run the testbench around the model with flat parameters."""
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(flat_parameters().text())
+    sources = list(sources) + [MODEL, ROOT / "benches" / "logic_tb.sv"]
+    return run_bench(sources, output, defines, arguments=[f"+params={parameters}"])
+
+
+def kit_views():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    return [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", built("tetcap_logic.v")]
+
+
 def check_figures(figures):
     assert "failures" in figures and "reset_unknowns" in figures, "the testbench did not finish"
     assert figures["checks"] > 1000, f"only {figures['checks']} checks ran"
@@ -74,15 +89,37 @@ def check_figures(figures):
 
 
 # Run the RTL testbench
-def test_rtl_bench():
-    check_figures(run_bench(RTL, BUILD / "logic_tb.vvp"))
+def test_rtl_bench(tmp_path):
+    check_figures(model_bench(RTL, BUILD / "logic_tb.vvp", tmp_path))
 
 
 # Run the synthesized netlist in the same testbench
-def test_gate_level_bench():
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", built("tetcap_logic.v")]
-    check_figures(run_bench(sources, BUILD / "logic_gates_tb.vvp", defines=("FUNCTIONAL", "UNIT_DELAY=#1")))
+def test_gate_level_bench(tmp_path):
+    check_figures(model_bench(kit_views(), BUILD / "logic_gates_tb.vvp", tmp_path,
+                              defines=("FUNCTIONAL", "UNIT_DELAY=#1")))
+
+
+# Count unknown outputs after reset, RTL and gates
+@pytest.mark.parametrize("view", ["rtl", "gates"])
+def test_reset(view):
+    sources = RTL if view == "rtl" else kit_views()
+    defines = () if view == "rtl" else ("FUNCTIONAL", "UNIT_DELAY=#1")
+    figures = run_bench(sources + [RESET_TB], BUILD / f"reset_{view}.vvp", defines, top="reset_tb")
+    assert figures["reset_samples"] > 10
+    assert figures["reset_unknowns"] == 0
+
+
+# Check that the reset test sees a register without reset
+def test_reset_finds_unreset_register(tmp_path):
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    damaged = text.replace("""        if (!rst_n)
+            code <= '0;""", """        if (1'b0)
+            code <= '0;""")
+    assert damaged != text
+    (tmp_path / "sequencer.sv").write_text(damaged)
+    sources = [path if path.name != "sequencer.sv" else tmp_path / "sequencer.sv" for path in RTL]
+    figures = run_bench(sources + [RESET_TB], tmp_path / "reset.vvp", top="reset_tb")
+    assert figures["reset_unknowns"] > 0
 
 
 # Count flip-flops on the free-running clock
@@ -156,3 +193,16 @@ def test_converter_missing_module():
     netlist = converter.read_netlist(CASES / "logic_tiny_netlist.json")
     with pytest.raises(converter.NetlistError, match="module tetcap_logic is not in the netlist"):
         converter.convert(netlist, kit_pins, "tetcap_logic")
+
+
+# Read the testbenches' counts
+def test_logic_bench_counts():
+    from tetcap import logic_bench
+
+    text = "logic_tb: reset\nchecks = 9334\nfailures = 0\n"
+    assert logic_bench.read_counts(text, ["checks", "failures"]) == {"checks": 9334, "failures": 0}
+    assert logic_bench.read_counts(text + "failures = 3\n", ["failures"]) == {"failures": 3}
+    with pytest.raises(logic_bench.BenchError, match="reset_unknowns is missing"):
+        logic_bench.read_counts(text, ["reset_unknowns"])
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_counts("failures = x\n", ["failures"])

@@ -1,4 +1,4 @@
-// Logic testbench
+// Logic testbench around the model
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -8,6 +8,10 @@ module logic_tb;
     localparam real NEVER = 1.0e6;
     localparam int WAKE_CYCLES = 40;
     localparam int MEASURE_CYCLES = 76;
+    localparam int LATENCY = 3;
+    localparam int GOOD = 0;
+    localparam int OPEN = 1;
+    localparam int SHORT = 2;
 
     localparam int IDLE = 0;
     localparam int DISCHARGE = 1;
@@ -27,25 +31,30 @@ module logic_tb;
     logic        pre = 1'b0;
     logic        sae = 1'b0;
     logic        we = 1'b0;
+    logic        din = 1'b0;
+    logic [31:0] en = 32'h00ff_ffff;
     logic        trip = 1'b0;
 
-    wire  [15:0] wl;
-    wire  [15:0] csel;
-    wire  [15:0] blgnd;
-    wire         pgnd;
-    wire         pvp;
-    wire         az;
-    wire         azb;
-    wire         dis;
-    wire         disb;
-    wire         pd;
-    wire         ven;
-    wire         pre_i;
-    wire         sae_i;
-    wire         we_i;
+    wire         dout;
     wire  [5:0]  code;
     wire         busy;
     wire         done;
+
+    // Controls inside the model
+    wire  [15:0] wl = dut.wl;
+    wire  [15:0] csel = dut.csel;
+    wire  [15:0] blgnd = dut.blgnd;
+    wire         pgnd = dut.pgnd;
+    wire         pvp = dut.pvp;
+    wire         az = dut.az;
+    wire         azb = dut.azb;
+    wire         dis = dut.dis;
+    wire         disb = dut.disb;
+    wire         pd = dut.pd;
+    wire         ven = dut.ven;
+    wire         pre_i = dut.pre_i;
+    wire         sae_i = dut.sae_i;
+    wire         we_i = dut.we_i;
 
     wire  [66:0] outputs = {wl, csel, blgnd, pgnd, pvp, az, azb, dis, disb, pd, ven,
                             pre_i, sae_i, we_i, code, busy, done};
@@ -64,7 +73,26 @@ module logic_tb;
     bit count_toggles = 1'b0;
     logic [53:0] last_controls;
 
-    tetcap_logic dut (.*);
+    string parameters;
+
+    tetcap_model dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .meas  (meas),
+        .start (start),
+        .row   (row),
+        .col   (col),
+        .wl_req(wl_req),
+        .en    (en),
+        .pre   (pre),
+        .sae   (sae),
+        .we    (we),
+        .din   (din),
+        .dout  (dout),
+        .code  (code),
+        .busy  (busy),
+        .done  (done)
+    );
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -159,15 +187,45 @@ module logic_tb;
             end
     endtask
 
-    // Run one measurement and check every cycle of it
+    // Measure with trip driven from the testbench
     task automatic measure(input string name, input logic [3:0] row_pin, input logic [3:0] col_pin,
                            input bit initial_level, input real first, input real second,
                            input real third, input int expected);
+        force dut.trip = trip;
+        fork
+            drive_trip(initial_level, first, second, third);
+        join_none
+        run_measurement(name, row_pin, col_pin, expected, 0);
+        release dut.trip;
+    endtask
+
+    // Expected code of a good cell from the model's parameters
+    function automatic int transfer(input real capacitance_ff);
+        real current_na;
+        real charge_fc;
+        current_na = dut.units_na(dut.az_level_v[24], 24, 24);
+        charge_fc = capacitance_ff * dut.vplate_v + dut.pedestal_fc[24] - dut.trip_charge_fc[24];
+        return $rtoi($floor(charge_fc / (current_na * PERIOD * 1.0e-3) + dut.trip_delay_ns[24] / PERIOD
+                            - 0.5 - LATENCY));
+    endfunction
+
+    // Measure one cell of the model
+    task automatic measure_cell(input string name, input logic [3:0] row_pin, input logic [3:0] col_pin,
+                                input real capacitance_ff, input int defect, input int expected,
+                                input int tolerance);
+        dut.set_cell(row_pin, col_pin, capacitance_ff, defect);
+        run_measurement(name, row_pin, col_pin, expected, tolerance);
+    endtask
+
+    // Run one measurement and check every cycle of it
+    task automatic run_measurement(input string name, input logic [3:0] row_pin,
+                                   input logic [3:0] col_pin, input int expected, input int tolerance);
         int expected_runs[6];
         int expected_lengths[6];
         int busy_cycle;
         int done_cycle;
         int phase;
+        logic [5:0] held;
 
         $display("logic_tb: measure %s (row %0d, col %0d), expecting code %0d",
                  name, row_pin, col_pin, expected);
@@ -184,7 +242,6 @@ module logic_tb;
         done_cycle = 0;
 
         fork
-            drive_trip(initial_level, first, second, third);
             begin
                 step(4);
                 start = 1'b0;
@@ -248,12 +305,14 @@ module logic_tb;
         check(plate_step_time - az_open_time > 0.4 * PERIOD
               && plate_step_time - az_open_time < 0.6 * PERIOD,
               $sformatf("AZ opened %0.1f ns before the plate step", plate_step_time - az_open_time));
-        check(code == 6'(expected), $sformatf("code %0d, expected %0d", code, expected));
+        check(code + tolerance >= expected && code <= expected + tolerance,
+              $sformatf("code %0d, expected %0d within %0d", code, expected, tolerance));
 
         // Check that done and code hold until the next START
         trip = 1'b0;
+        held = code;
         step(3);
-        check(done && code == 6'(expected), "done or code not held after the measurement");
+        check(done && code == held, "done or code not held after the measurement");
         $display("logic_tb: measure %s gave code %0d in %0d cycles", name, code, done_cycle);
     endtask
 
@@ -284,6 +343,29 @@ module logic_tb;
               $sformatf("%s: outputs not idle in measurement mode", when));
     endtask
 
+    // Write a bit to column 0, then read it back
+    task automatic check_memory(input logic [3:0] row_pin, input bit value);
+        row = row_pin;
+        din = value;
+        wl_req = 1'b1;
+        we = 1'b1;
+        step(1);
+        we = 1'b0;
+        wl_req = 1'b0;
+        step(1);
+        wl_req = 1'b1;
+        pre = 1'b1;
+        step(1);
+        pre = 1'b0;
+        sae = 1'b1;
+        step(1);
+        check(dout == value, $sformatf("row %0d read %b after writing %b", row_pin, dout, value));
+        sae = 1'b0;
+        wl_req = 1'b0;
+        din = 1'b0;
+        step(1);
+    endtask
+
     // Raise MEAS, then START after a number of cycles
     task automatic start_after_wake(input int cycles);
         meas = 1'b1;
@@ -292,6 +374,10 @@ module logic_tb;
     endtask
 
     initial begin
+        if (!$value$plusargs("params=%s", parameters))
+            $fatal(1, "logic_tb: give +params=FILE");
+        dut.load_parameters(parameters);
+
         $display("logic_tb: reset");
         {pre, sae, we} = 3'b111;
         step(2);
@@ -357,6 +443,35 @@ module logic_tb;
         join_none
         measure("with a second START", 4'd6, 4'd4, 1'b0, 20.5, NEVER, NEVER, 17);
 
+        $display("logic_tb: cells on the model");
+        measure_cell("open cell", 4'd2, 4'd0, 30.0, OPEN, 0, 1);
+        measure_cell("shorted cell", 4'd0, 4'd5, 30.0, SHORT, 63, 0);
+        measure_cell("10 fF", 4'd4, 4'd0, 10.0, GOOD, transfer(10.0), 1);
+        measure_cell("20 fF", 4'd0, 4'd3, 20.0, GOOD, transfer(20.0), 1);
+        measure_cell("30 fF", 4'd7, 4'd12, 30.0, GOOD, transfer(30.0), 1);
+        measure_cell("40 fF", 4'd15, 4'd15, 40.0, GOOD, transfer(40.0), 1);
+        measure_cell("50 fF", 4'd0, 4'd0, 50.0, GOOD, transfer(50.0), 1);
+        measure_cell("over range", 4'd9, 4'd9, 150.0, GOOD, 63, 0);
+
+        $display("logic_tb: PRE, SAE and WE held high on column 0");
+        {pre, sae, we, din} = 4'b1111;
+        measure_cell("30 fF, sense controls high", 4'd5, 4'd0, 30.0, GOOD, transfer(30.0), 1);
+        {pre, sae, we, din} = 4'b0000;
+
+        $display("logic_tb: START while busy on the model");
+        start = 1'b1;
+        fork
+            begin
+                step(20);
+                start = 1'b0;
+                step(3);
+                start = 1'b1;
+                step(3);
+                start = 1'b0;
+            end
+        join_none
+        measure_cell("35 fF with a second START", 4'd10, 4'd6, 35.0, GOOD, transfer(35.0), 1);
+
         $display("logic_tb: MEAS falling mid measurement");
         start = 1'b1;
         step(30);
@@ -371,6 +486,39 @@ module logic_tb;
         start = 1'b0;
         step(2);
 
+        $display("logic_tb: RST_N asserted mid measurement");
+        start_after_wake(WAKE_CYCLES);
+        dut.set_cell(1, 1, 30.0, GOOD);
+        row = 4'd1;
+        col = 4'd1;
+        step(30);
+        check(busy && dis, "measurement not running before RST_N falls");
+        rst_n = 1'b0;
+        #(SKEW);
+        check(pd && ven && wl == '0 && csel == '0 && blgnd == '0 && pvp && !pgnd && az && !dis
+              && !busy && !done && code == '0, "outputs not in normal mode while RST_N is low");
+        step(2);
+        start = 1'b0;
+        rst_n = 1'b1;
+        step(2);
+        check(!busy, "measurement running after reset");
+
+        $display("logic_tb: START before the wake after reset");
+        start = 1'b1;
+        step(5);
+        check(!busy, "START accepted before the wake after reset");
+        start = 1'b0;
+        step(WAKE_CYCLES);
+        measure_cell("30 fF after reset", 4'd1, 4'd1, 30.0, GOOD, transfer(30.0), 1);
+
+        $display("logic_tb: memory on column 0");
+        meas = 1'b0;
+        step(4);
+        check_memory(4'd3, 1'b1);
+        check_memory(4'd4, 1'b0);
+        check_memory(4'd14, 1'b1);
+        check_normal("after the memory check");
+
         $display("checks = %0d", checks);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
@@ -378,7 +526,7 @@ module logic_tb;
     end
 
     initial begin
-        #(PERIOD * 5000);
+        #(PERIOD * 10000);
         $display("logic_tb: FAIL, time-out");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -1,0 +1,112 @@
+// Model measurement testbench
+`timescale 1ns / 1ps
+
+module model_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam int LATENCY = 3;
+    localparam int WAKE_CYCLES = 40;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        meas = 1'b0;
+    logic        start = 1'b0;
+    logic [3:0]  row = '0;
+    logic [3:0]  col = '0;
+    logic [31:0] en = '0;
+    wire         dout;
+    wire  [5:0]  code;
+    wire         busy;
+    wire         done;
+
+    string parameters;
+    string cells;
+    int    units;
+    int    fd;
+    int    status;
+    int    index = 0;
+    int    cell_row;
+    int    cell_col;
+    int    defect;
+    real   capacitance_ff;
+    real   step_time;
+    real   trip_time;
+
+    tetcap_model dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .meas  (meas),
+        .start (start),
+        .row   (row),
+        .col   (col),
+        .wl_req(1'b0),
+        .en    (en),
+        .pre   (1'b0),
+        .sae   (1'b0),
+        .we    (1'b0),
+        .din   (1'b0),
+        .dout  (dout),
+        .code  (code),
+        .busy  (busy),
+        .done  (done)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // Time the plate step and the first trip after it
+    always @(posedge dut.pvp)
+        if (busy) begin
+            step_time = $realtime;
+            trip_time = -1.0;
+        end
+
+    always @(posedge dut.trip)
+        if (busy && trip_time < 0.0 && $realtime > step_time)
+            trip_time = $realtime;
+
+    initial begin
+        if (!$value$plusargs("params=%s", parameters) || !$value$plusargs("cells=%s", cells)
+            || !$value$plusargs("units=%d", units))
+            $fatal(1, "model_tb: give +params=FILE +cells=FILE +units=N");
+        if (units < 1 || units > 32)
+            $fatal(1, "model_tb: %0d units is outside 1 to 32", units);
+        dut.load_parameters(parameters);
+        en = (33'd1 << units) - 1;
+
+        // Reset, enter measurement mode and wait for the wake
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        meas = 1'b1;
+        repeat (WAKE_CYCLES + 4) @(negedge clk);
+
+        // Measure each listed cell
+        fd = $fopen(cells, "r");
+        if (fd == 0)
+            $fatal(1, "model_tb: cannot open %s", cells);
+        while (!$feof(fd)) begin
+            status = $fscanf(fd, "%d %d %f %d", cell_row, cell_col, capacitance_ff, defect);
+            if (status == -1 || (status == 0 && $feof(fd)))
+                break;
+            if (status != 4)
+                $fatal(1, "model_tb: bad line %0d in %s", index + 1, cells);
+            dut.set_cell(cell_row, cell_col, capacitance_ff, defect);
+            row = 4'(cell_row);
+            col = 4'(cell_col);
+            trip_time = -1.0;
+            start = 1'b1;
+            repeat (4) @(negedge clk);
+            start = 1'b0;
+            @(posedge done);
+            @(negedge clk);
+            $display("measure %0d row %0d col %0d ff %0.4f code %0d code_frac %0.4f", index, cell_row,
+                     cell_col, capacitance_ff, code,
+                     trip_time < 0.0 ? 63.0 : (trip_time - step_time) / PERIOD - LATENCY);
+            index++;
+            repeat (3) @(negedge clk);
+        end
+        $fclose(fd);
+        $display("measured = %0d", index);
+        $finish;
+    end
+
+endmodule

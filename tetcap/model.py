@@ -1,0 +1,88 @@
+"""Run the real-number model in Icarus."""
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("clock_gate", "counter", "sequencer", "tetcap_logic")]
+MODEL = ROOT / "model" / "tetcap_model.sv"
+TESTBENCH = ROOT / "benches" / "model_tb.sv"
+DEFECTS = {"": 0, "open": 1, "short": 2}
+
+_LINE = re.compile(r"measure (\d+) row (\d+) col (\d+) ff (\S+) code (\d+) code_frac (\S+)")
+
+
+class ModelError(RuntimeError):
+    """A model run that failed or printed garbled results."""
+
+
+@dataclass
+class Cell:
+    row: int
+    col: int
+    capacitance_ff: float
+    defect: str = ""
+
+
+@dataclass
+class Reading:
+    cell: Cell
+    code: int
+    code_frac: float
+
+
+def compile_model(folder, rtl=RTL):
+    """Compile the model and its testbench; returns the vvp file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "model.vvp"
+    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", str(output)]
+    command += [str(path) for path in list(rtl) + [MODEL, TESTBENCH]]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return output
+
+
+def write_cells(path, cells):
+    """Write the testbench's cell list: row, column, capacitance and defect code."""
+    lines = []
+    for cell in cells:
+        if not (0 <= cell.row < 16 and 0 <= cell.col < 16):
+            raise ValueError(f"cell ({cell.row}, {cell.col}) is outside the 16x16 array")
+        if cell.defect not in DEFECTS:
+            raise ValueError(f"unknown defect {cell.defect!r}")
+        if not cell.capacitance_ff >= 0:
+            raise ValueError(f"cell ({cell.row}, {cell.col}) has capacitance {cell.capacitance_ff}")
+        lines.append(f"{cell.row} {cell.col} {cell.capacitance_ff:.6f} {DEFECTS[cell.defect]}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parse_readings(text, cells):
+    """Match the testbench's measure lines to the cells, in order."""
+    readings = []
+    for line in text.splitlines():
+        match = _LINE.fullmatch(line.strip())
+        if match:
+            index = int(match[1])
+            if index != len(readings) or index >= len(cells):
+                raise ModelError(f"measurement {index} is out of order")
+            readings.append(Reading(cells[index], int(match[5]), float(match[6])))
+    if len(readings) != len(cells):
+        raise ModelError(f"{len(readings)} readings for {len(cells)} cells")
+    return readings
+
+
+def measure(vvp, parameters, cells, units=24, folder=None, name="cells"):
+    """Measure each cell in turn with the model; returns one Reading a cell."""
+    folder = Path(folder or Path(vvp).parent)
+    cell_file = folder / f"{name}.txt"
+    write_cells(cell_file, cells)
+    command = ["vvp", "-n", str(vvp), f"+params={parameters}", f"+cells={cell_file}", f"+units={units}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return parse_readings(result.stdout, cells)

@@ -10,6 +10,10 @@ to VPLATE (VDD/2), and removes it again with a clocked unit current. The number 
 that the current needs to bring MN back to its starting voltage is the code. MN ends where it
 started, so its own capacitance, the bit line and the detector's offset drop out.
 
+The datasheet, doc/datasheet.md, is the user guide with the transfer, calibration, every
+specified figure at every corner and its plots. This page covers the design's files, the
+tools, the model, the sign-off and its run time.
+
 ```
             VPLATE                                   VDD   VPLATE
               |                                       |      |
@@ -133,13 +137,17 @@ ranges outside CI. Every row holds there (doc/crossings.md).
 ## Use
 
 You need the tools of this machine's image: ngspice 45, Yosys with read_slang, Icarus
-Verilog 13, Magic 8.3, Netgen, KLayout, Python 3.11 with pytest, and `signoff`, the
-project's sign-off tool, installed at /opt/signoff. The PDK must be at `$PDK_ROOT/sky130A`.
+Verilog 13, OpenROAD with its flow scripts at `$FLOW_HOME`, Magic 8.3, Netgen, KLayout,
+Python 3.11 with pytest and matplotlib, and `signoff`, the project's sign-off tool,
+installed at /opt/signoff. The PDK must be at `$PDK_ROOT/sky130A`. `signoff` is needed to
+sign the design off, and only its last line SIGNOFF PASS means signed off.
 
 ```
-make measure     # one 30 fF measurement at tt, prints the code
-make test        # the Python tests, then signoff run on both configurations
+python3 -m pip install pytest matplotlib   # set up the Python packages
+make test                                  # build, the Python tests, then signoff run on both configurations
 ```
+
+`make measure` runs one 30 fF measurement at tt and prints the code.
 
 | Target | What it does |
 |---|---|
@@ -148,9 +156,84 @@ make test        # the Python tests, then signoff run on both configurations
 | `make sim BENCH=wake CORNER=ss` | runs one bench at one corner |
 | `make crossings` | runs the block benches at the corner crossings, about 18 minutes, and rewrites doc/crossings.md |
 | `make doc/core_layout.png` | renders the layout picture with KLayout's Python module (`$PYTHON_EXE`) |
+| `make flow` | routes the logic with the kit's OpenROAD flow into build/flow and prints its figures |
+| `make parameters` | runs the model bench at every corner and rewrites model/parameters/CORNER.txt |
+| `make bitmap CASE=typical CORNER=tt` | builds the bitmap of a capacitance map on the model into build/bitmap |
+| `make datasheet RUN=build/signoff/tetcap` | remakes the datasheet's plots from a sign-off run |
 
-`.ci/run` installs pytest, checks the tools, builds everything from source, runs `make test`
-and prints signoff/pending.
+`.ci/run` installs pytest and matplotlib, checks the tools, builds everything from source,
+runs `make test` and prints signoff/pending.
+
+## Model
+
+model/tetcap_model.sv is a real-number model of the analog path around the unchanged RTL.
+The plate step puts Cs·VPLATE on MN, the enabled units remove their current I(V_MN) and the
+leakage of MN each 0.5 ns step, auto-zero holds MN at its level and leaves a pedestal when it
+opens, and the detector trips a fixed delay after the charge on MN crosses its threshold.
+The detector is described in charge against the auto-zero state, because the reference's
+Miller charge makes MN's capacitance near the trip differ from its capacitance at the step.
+Its threshold moves with the charge of the step, which sets how far the reference drain
+fell: an open cell, which never drives it down, trips about 3 fC earlier than a 30 fF cell.
+
+| Parameter | Meaning | tt |
+|---|---|---|
+| vplate_v | plate step, V | 0.9 |
+| mn_capacitance_ff | MN with the bit line, switches, detector and core, from the step, fF | 626 |
+| current N | summed current of N units against MN, nA, table from 0 to 1 V | 21.6 at 24 units |
+| leakage | current out of MN with the current dumped, pA, table from 0 to 1 V | 20 at the trip |
+| az_level_v N | MN in auto-zero with N units steered in, V | 0.485 |
+| pedestal_fc N | charge left on MN as auto-zero opens, fC | 0.066 |
+| trip_charge_fc N | charge on MN, against the auto-zero state, at which the detector fires, fC | -1.21 |
+| trip_delay_ns | detector delay after the threshold, ns | 178 |
+| trip_shift | threshold shift against the charge of the step (0, 5, 10, 20, 30 and 45 fF cells), fC | 2.95 open, 0 at 30 fF |
+
+The model bench (`model`, a command bench at every corner) makes these parameters from
+block simulations of the same corner through signoff's header and netlist
+(benches/model/current.inc and detector.inc, with the extracted core). It then measures a
+30 fF cell on transistors with the code30 deck, runs the model on the same true
+capacitance, and prints model.code_error. It also sweeps the model from 10 to 50 fF in
+0.5 fF steps at 12, 24 and 32 units and prints the INL, the calibrated error and the full
+scale of each. The trip charge and delay come from a straight line through the trip at 12,
+24 and 32 units after a 30 fF step, and the shift from runs at 24 units with other steps.
+The shift is measured at 24 units and applied at every count.
+
+## Logic bench, reset test and flow
+
+The logic bench (`logic`, no corners) runs benches/logic_tb.sv around the model, with
+parameters from block simulations at tt inside the bench. It checks every cycle of each
+measurement (phases, clean control edges, AZ half a cycle before the plate step), codes
+from directed trip times, open, shorted, over-range and 10 to 50 fF cells against the
+transfer within 1 code, a START while BUSY and before the wake, MEAS falling and RST_N
+asserted in the middle of a measurement, PRE, SAE and WE held high through a measurement,
+the normal-mode word lines and a write and read of column 0. benches/reset_tb.sv starts the
+clock and every input unknown and counts unknown outputs after reset. pytest runs both
+testbenches on the gate-level netlist too.
+
+flow/run.sh takes the RTL through the kit's stock OpenROAD flow for sky130hd at 20 MHz, with
+CORNERS = slow fast (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), and tetcap/flow_report.py
+times the routed layout with its extracted parasitics at each corner alone, with a 5%
+derate. The kit has no fast view above 1.95 V, and the slow view at 1.60 V lies below the
+specification's 1.62 V. The flow bench (`flow`, no corners) does both in its own folder.
+
+## Bitmap
+
+`make bitmap CASE=typical [CORNER=tt]` measures all 256 cells of a map on the model with the
+committed parameters of the corner (model/parameters/CORNER.txt, written by `make
+parameters`) and writes build/bitmap/CASE/. CASE is a map file or the NAME of
+tests/cases/bitmap_NAME.csv, 16 lines of 16 entries, each a capacitance in fF or the word
+open or short. The model first measures reference cells of 15 and 45 fF, and every code is
+calibrated as reading = 15 fF + (code - code15)/gain. codes.csv holds the codes, and
+bitmap.png shows the calibrated capacitance beside the pass/fail map.
+
+| Label | Condition |
+|---|---|
+| short or over range | code 63, no trip in 64 cycles |
+| open | code 0, or a reading below 5 fF (`--open-ff`) |
+| low | a reading below 20 fF (`--min-ff`) |
+| pass | every other cell |
+
+Code 63 cannot tell a short from a cell above the range (full scale about 72 fF at tt with
+24 units, 35 fF with 12 and 96 fF with 32). A full array takes about 20 s.
 
 ## Sign-off
 
@@ -198,11 +281,13 @@ signoff/pending with the attempts made.
 |---|---|
 | ip/ | one SPICE subcircuit a block: cell, array, wldrv, bias, core, switches, detector, sense, and the top tetcap |
 | rtl/ | sequencer, counter, clock gate and the logic top, SystemVerilog |
-| scripts/ | logic synthesis and the netlist converter |
-| benches/ | ngspice testbenches, one a measurement, and their include files |
-| tetcap/ | Python measurement scripts (INL and calibrated error) |
-| tests/ | pytest tests, the logic testbench, test cases and planted faults |
+| model/ | the real-number model and its committed parameters of each corner (generated by `make parameters`) |
+| flow/ | the OpenROAD flow's configuration, constraints and run script |
+| scripts/ | logic synthesis, the netlist converter and the datasheet's plot script |
+| benches/ | ngspice testbenches, one a measurement, their include files, the model's block decks, and the model, logic and reset testbenches |
+| tetcap/ | Python measurement scripts: transfer figures, the model and logic benches, block characterization, flow report, bitmap builder |
+| tests/ | pytest tests, test cases and planted faults |
 | layout/ | the Magic script of the drawn core and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings, outside CI |
-| doc/ | design review, design notes, corner crossings and the layout picture |
+| doc/ | datasheet, design review, design notes, corner crossings, the layout picture and the datasheet's plots |

@@ -197,6 +197,67 @@ as above. A stopped clock in the checkerboard saved only 10% and moved the sense
 amplifier's reference from 0.45 V to 0.90 V, so it was not kept. The measure bench alone is
 63.5 CPU-minutes of the 187.4, and every run slows by up to 2 times with 8 runs at once.
 
+## Model
+
+**Trip taken as a voltage threshold.** The first detector fit took a threshold voltage and a
+delay from two MN slopes. At tt with 32 units the detector block run showed MN falling at
+41 mV/us just after the step but at 26.8 mV/us near the trip, because the reference's
+Miller charge comes back to MN as its drain recovers. MN's capacitance is therefore not one
+number near the trip. The trip is now taken in charge against the auto-zero state, with a
+threshold and a delay from a line through the trips at 12, 24 and 32 units, which does not
+depend on MN's capacitance. The model then reads 26.20 against 26.27 on transistors for
+30 fF at tt.
+
+**Auto-zero level off by the steered current.** The first model pulled MN toward the
+auto-zero level with a conductance alone, so with 24 units steered in it settled 0.72 mV
+low, a quarter step. The block run measures the level with the current steered in, so the
+model's loop now supplies that current besides its pull.
+
+**Parameter keys read as one case.** Icarus compared the string keys of the parameter file
+wrongly inside a `case` statement, and every per-count value landed in the last branch.
+The loader now uses if and else.
+
+**Model slow on real tables.** With the 101-point current tables of the block runs, one
+model measurement took 1.4 s, because every 0.25 ns step searched the tables from their
+start. The tables are on a uniform grid, so the model now indexes them directly, and a 0.5 ns
+step gives the same codes to 0.01 step. One measurement takes 0.12 s and a full array about
+20 s.
+
+**Model too linear at the bottom of the range.** With one threshold for every cell, an
+empty cell read code_frac 1.24 on the model at tt against code 0 on transistors, a 10 fF
+cell read 9.56 against 9.20, and the model's INL was 0.006 step against 0.103 on
+transistors. The threshold and delay came from runs with a 30 fF step, which drive the
+reference drain low before the trip, while a small cell drives it less and trips earlier.
+The detector deck now also runs steps of 0, 5, 10, 20 and 45 fF, and the model moves its
+threshold with the charge of the step (2.95 fC earlier for an open cell at tt). A first
+table with 0, 15, 30 and 45 fF bent the model at 10 fF and gave an INL of 0.69 step. With
+the finer table the model reads an open cell as 0, stays within 0.17 step of the linearity
+bench from 10 to 50 fF, and its INL is 0.20 step. The bitmap also labels a reading below
+5 fF as open.
+
+**First model-moving fault moved the plate instead.** Tying every column switch's body to
+the plate forward-biased those bodies into the grounded bit lines and pulled the plate down
+to 0.23 V, so the plate step shrank. The model, which steps the plate by VPLATE, missed the
+transistors by 8.3 codes while its INL stayed at 0.15 step. The fault kept is one column
+switch with its body on MN, whose forward-biased junction draws a current from MN that
+grows steeply with its voltage. It gives a model INL of 1.86 step at tt and 1.85 at ff.
+
+## Logic flow
+
+**Port buffers of the routed logic.** The stock flow buffered all 83 ports with the delay
+cell clkdlybuf4s15_1, which would give the analog switch controls slow edges, because that
+is the resizer's default choice. The flow now passes `-buffer_cell sky130_fd_sc_hd__buf_2`
+through BUFFER_PORTS_ARGS.
+
+**Clock port in the input list.** `all_inputs -no_clocks` was evaluated before
+`create_clock`, so clk got input delays (warning STA-0441). The clock is now created
+first.
+
+**Reset test blind to one damaged register.** A copy of the sequencer with done left out of
+reset still showed no unknown output, because the clock runs during reset and clears done
+while MEAS is low. The reset test's own check uses the code register instead, which loads
+only on a measurement, and it then counts unknown code bits.
+
 ## Core layout
 
 **Devices drawn at the origin.** The kit's Magic generators reset the edit box, so every
