@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -258,3 +259,13 @@ def characterize(folder):
                     array + expand(ROOT / "benches" / "model" / "detector.inc"))
     by_units, by_step = read_detector_results(text)
     return derive(vplate, currents, leakage, by_units, by_step)
+
+
+def write_parameters(folder):
+    """Characterize the corner into folder/parameters.txt; returns the parameters and the file."""
+    started = time.time()
+    parameters = characterize(folder)
+    path = Path(folder) / "parameters.txt"
+    path.write_text(parameters.text())
+    print(f"progress: block simulations done in {time.time() - started:.0f} s", flush=True)
+    return parameters, path

@@ -50,10 +50,7 @@ def main():
     started = time.time()
 
     # Characterize the blocks at the typical corner
-    parameters = blocks.characterize(folder)
-    parameter_file = folder / "parameters.txt"
-    parameter_file.write_text(parameters.text())
-    print(f"progress: block simulations done in {time.time() - started:.0f} s", flush=True)
+    _, parameter_file = blocks.write_parameters(folder)
 
     # Run the self-checking bench around the model
     text = run_testbench(folder, "logic_tb", RTL + [MODEL, BENCHES / "logic_tb.sv"], [f"+params={parameter_file}"])

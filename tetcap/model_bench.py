@@ -55,10 +55,7 @@ def main():
     started = time.time()
 
     # Characterize the blocks
-    parameters = blocks.characterize(folder)
-    parameter_file = folder / "parameters.txt"
-    parameter_file.write_text(parameters.text())
-    print(f"progress: block simulations done in {time.time() - started:.0f} s", flush=True)
+    parameters, parameter_file = blocks.write_parameters(folder)
 
     # Measure 30 fF on transistors
     transistors = transistor_run(folder)
