@@ -46,6 +46,7 @@ tran 10n 35u 0 20n
 * currents against their values at the end of the run
 let iu = (i(vmiu) - i(vmbleed))/32
 let ib = i(vmib)
+wrdata startup_wave.txt iu v(vbn)
 let npt = length(time)
 let iu_end = iu[npt-1]
 let ib_end = ib[npt-1]

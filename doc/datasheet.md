@@ -1,0 +1,271 @@
+# tetcap datasheet
+
+tetcap is an in-array capacitance meter for the 16x16 1T1C embedded memory of a SKY130
+microcontroller. It reads the storage capacitance of one cell at a time as a 6-bit code,
+so that you can build an analog bitmap of the array beside its pass/fail map. The cell's
+charge is moved onto a measurement node (MN) by stepping the plate from ground to VPLATE,
+and a clocked current made of N enabled units removes it again. The number of clocks that
+the current needs to bring MN back to its starting voltage is the code. MN ends where it
+started, so its own capacitance, the bit line and the detector's offset drop out of the
+reading. With 24 units a 30 fF cell reads about 26 at the typical corner.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VPLATE | supply | VDD/2, the plate voltage in normal operation and the size of the measurement step |
+| CLK, RST_N | in | 20 MHz clock, asynchronous reset, active low |
+| MEAS | in | measurement mode, low for normal memory operation |
+| START | in | starts one measurement on its rising edge |
+| ROW[3:0], COL[3:0] | in | cell address, stable from START until BUSY rises |
+| WL_REQ | in | word-line request in normal operation |
+| EN[31:0] | in | enabled current units, static during a measurement |
+| PRE, SAE, WE, DIN | in | precharge, sense enable, write enable and write data of column 0 |
+| DOUT | out | read data of column 0, latched until the next sense |
+| CODE[5:0] | out | measurement result, valid while DONE is high |
+| BUSY, DONE | out | status |
+| TSN, PLATE | analog | storage node and plate of the test site (row 0, column 5) |
+
+## Measurement
+
+Raise MEAS and wait at least 40 clock cycles (2 us) for the detector's bias to wake before
+you raise START. A START that comes earlier is ignored. Every measurement then takes 76
+cycles, 3.80 us at 20 MHz, whatever the cell. BUSY is high from DISCHARGE to the end of
+DONE. DONE rises with the result and stays high, with CODE held, until the next START is
+accepted or MEAS falls. Measurement mode destroys the data of the array, so you must
+rewrite it afterwards. While MEAS is high the sense amplifier's enables are held off, and
+PRE, SAE and WE can stay at any level.
+
+```
+cycle    0       3      5             10    11                        75     76
+phase    | sync  | DIS  | PRECHARGE   | REL | COUNT, 64 cycles        | DONE |
+START  _/^^^\_____________________________________________________________________
+BUSY   __________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\___
+word       off   | all  | selected row only                           | off
+plate      VPLATE| ground                   | VPLATE
+AZ         closed                       \ opens on the falling edge
+current    dump         | into MN
+DONE   ______________________________________________________________________/^^^
+```
+
+| Phase | Cycles | What happens |
+|---|---|---|
+| START synchronizer | up to 3 | the address is captured |
+| DISCHARGE | 2 | all word lines on, all bit lines and the plate grounded |
+| PRECHARGE | 5 | the selected cell and MN settle to the trip voltage of the auto-zeroed reference, and the discharge current is steered into MN |
+| RELEASE | 1 | auto-zero opens on the falling clock edge |
+| COUNT | 64 | the plate steps to VPLATE, and the current discharges MN until the detector trips |
+| DONE | 1 | word lines off, plate back to VPLATE |
+
+The code is the first clock after the trip less a fixed latency of 3 cycles. When no trip
+comes within the 64 cycles of COUNT the code is 63. Codes 61 and 62 are never produced.
+
+## Transfer
+
+The code follows
+
+    code = Cs * VPLATE / (N * Iu * T)
+
+with N enabled units of Iu = 0.9 nA each and T = 50 ns. The bias makes Iu follow VPLATE/R,
+so the gain moves only with the spread of the poly resistor. With 24 units one step is
+about 1.2 fF. You can trade range against resolution with EN[31:0]. The full scale below
+is the capacitance at which the endpoint line of the model's sweep reaches code 61, above
+the highest code that a trip can give.
+
+| Units enabled | Step at tt, fF | Full scale, fF: tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| 12 | 0.59 | 35.4 | 32.1 | 39.1 | 35.3 | 34.6 |
+| 24 | 1.18 | 71.4 | 65.0 | 78.1 | 70.4 | 69.8 |
+| 32 | 1.58 | 95.4 | 87.0 | 104.2 | 94.0 | 93.3 |
+
+The step is the model's endpoint slope at tt. The full scale is given in true capacitance
+at each corner (full_scale_12_ff, full_scale_24_ff and full_scale_32_ff of the model
+bench, from the runs named under Results). Note that a cell drawn as 30 fF is 35.1 fF at
+ss and 25.4 fF at ff, because the MIM capacitance moves with the corner.
+
+A code of 63 means either a cell shorted to the plate or a cell above the range. The two
+look the same, so a bitmap marks code 63 as "short or over range". An open cell reads 0
+or 1.
+
+## Calibration
+
+The gain and offset move with process, supply and temperature. Two reference cells of
+known capacitance (15 and 45 fF) calibrate them. Measure both with the
+same EN[31:0] as the cells under test, then convert each code as follows:
+
+    gain    = (code45 - code15) / (C45 - C15)
+    reading = C15 + (code - code15) / gain
+
+The specification's error limit after this calibration is the larger of 2 fF and 5% of
+the reading, from 15 to 50 fF.
+
+## Results
+
+Every figure below says what was simulated. "Transistors, extracted core" means that
+ngspice ran the bench on transistors with the drawn core (the reference device and the
+current array) from its extracted netlist and every other block from its schematic, with
+estimated wire loads. The benches of the whole circuit and the block benches that contain
+the core (azloop, biasloop, startup, noise) run this way. "Transistors, schematic" marks a
+bench without the core (plateswitch). "Model" means the real-number SystemVerilog model, with parameters taken from
+block simulations at the same corner. The margin is the distance to the limit in the
+row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
+this table and redraws the plots from a run folder.
+
+<!-- datasheet table: paste the output of make datasheet for the final CI run here -->
+
+| Row | Corner | Value | Unit | Limit | Margin | Source |
+|---|---|---|---|---|---|---|
+| main_typical | tt | not run | code | 21 to 29 | | transistors, extracted core |
+| main_corners | tt | not run | code | 16 to 35 | | transistors, extracted core |
+| main_corners | ss | not run | code | 16 to 35 | | transistors, extracted core |
+| main_corners | ff | not run | code | 16 to 35 | | transistors, extracted core |
+| main_corners | sf | not run | code | 16 to 35 | | transistors, extracted core |
+| main_corners | fs | not run | code | 16 to 35 | | transistors, extracted core |
+| inl | tt | 0.1028 | step | at most 1 | 0.8972 | transistors, extracted core |
+| inl | ss | 0.0617 | step | at most 1 | 0.9383 | transistors, extracted core |
+| inl | ff | 0.0698 | step | at most 1 | 0.9302 | transistors, extracted core |
+| inl | sf | 0.1444 | step | at most 1 | 0.8556 | transistors, extracted core |
+| inl | fs | 0.0841 | step | at most 1 | 0.9159 | transistors, extracted core |
+| calibrated_error | tt | 0.3 | of limit | at most 1 | 0.7 | transistors, extracted core |
+| calibrated_error | ss | 0.3239 | of limit | at most 1 | 0.6761 | transistors, extracted core |
+| calibrated_error | ff | 0.4231 | of limit | at most 1 | 0.5769 | transistors, extracted core |
+| calibrated_error | sf | 0.3846 | of limit | at most 1 | 0.6154 | transistors, extracted core |
+| calibrated_error | fs | 0.1923 | of limit | at most 1 | 0.8077 | transistors, extracted core |
+| calibrated_error_1ff | tt | 0.6 | fF | at most 1 (stretch) | 0.4 | transistors, extracted core |
+| calibrated_error_1ff | ss | 0.7412 | fF | at most 1 (stretch) | 0.2588 | transistors, extracted core |
+| calibrated_error_1ff | ff | 0.8462 | fF | at most 1 (stretch) | 0.1538 | transistors, extracted core |
+| calibrated_error_1ff | sf | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core |
+| calibrated_error_1ff | fs | 0.3846 | fF | at most 1 (stretch) | 0.6154 | transistors, extracted core |
+| code_sigma | tt, sigma of 30 samples | 0.451 | step | at most 1 | 0.549 | transistors, extracted core |
+| open_cell | tt | not run | code | at most 1 | | transistors, extracted core |
+| open_cell | ss | not run | code | at most 1 | | transistors, extracted core |
+| open_cell | ff | not run | code | at most 1 | | transistors, extracted core |
+| open_cell | sf | not run | code | at most 1 | | transistors, extracted core |
+| open_cell | fs | not run | code | at most 1 | | transistors, extracted core |
+| short_cell | tt | not run | code | at least 63 | | transistors, extracted core |
+| short_cell | ss | not run | code | at least 63 | | transistors, extracted core |
+| short_cell | ff | not run | code | at least 63 | | transistors, extracted core |
+| short_cell | sf | not run | code | at least 63 | | transistors, extracted core |
+| short_cell | fs | not run | code | at least 63 | | transistors, extracted core |
+| checkerboard | tt | not run | bits | at most 0 | | transistors, extracted core |
+| checkerboard | ss | not run | bits | at most 0 | | transistors, extracted core |
+| checkerboard | ff | not run | bits | at most 0 | | transistors, extracted core |
+| checkerboard | sf | not run | bits | at most 0 | | transistors, extracted core |
+| checkerboard | fs | not run | bits | at most 0 | | transistors, extracted core |
+| measure_time | tt | not run | us | at most 4 | | transistors, extracted core |
+| measure_time | ss | not run | us | at most 4 | | transistors, extracted core |
+| measure_time | ff | not run | us | at most 4 | | transistors, extracted core |
+| measure_time | sf | not run | us | at most 4 | | transistors, extracted core |
+| measure_time | fs | not run | us | at most 4 | | transistors, extracted core |
+| supply_current | tt | not run | uA | at most 50 | | transistors, extracted core |
+| autozero_stability | tt | 80.44 | deg | at least 60 | 20.44 | transistors, extracted core |
+| autozero_stability | ss | 80.66 | deg | at least 60 | 20.66 | transistors, extracted core |
+| autozero_stability | ff | 80.46 | deg | at least 60 | 20.46 | transistors, extracted core |
+| autozero_stability | sf | 81.29 | deg | at least 60 | 21.29 | transistors, extracted core |
+| autozero_stability | fs | 79.55 | deg | at least 60 | 19.55 | transistors, extracted core |
+| bias_loop_stability | tt | 70.51 | deg | at least 60 | 10.51 | transistors, extracted core |
+| bias_loop_stability | ss | 73.47 | deg | at least 60 | 13.47 | transistors, extracted core |
+| bias_loop_stability | ff | 66.34 | deg | at least 60 | 6.341 | transistors, extracted core |
+| bias_loop_stability | sf | 71.67 | deg | at least 60 | 11.67 | transistors, extracted core |
+| bias_loop_stability | fs | 70.74 | deg | at least 60 | 10.74 | transistors, extracted core |
+| bias_startup | tt | 0.37 | us | at most 5 | 4.63 | transistors, extracted core |
+| bias_startup | ss | 2.77 | us | at most 5 | 2.23 | transistors, extracted core |
+| bias_startup | ff | 1.33 | us | at most 5 | 3.67 | transistors, extracted core |
+| bias_startup | sf | 2.13 | us | at most 5 | 2.87 | transistors, extracted core |
+| bias_startup | fs | 0.31 | us | at most 5 | 4.69 | transistors, extracted core |
+| model_agreement | tt | 0.0696 | step | at most 1 | 0.9304 | model |
+| model_agreement | ss | 0.1078 | step | at most 1 | 0.8922 | model |
+| model_agreement | ff | 0.1094 | step | at most 1 | 0.8906 | model |
+| model_agreement | sf | 0.0036 | step | at most 1 | 0.9964 | model |
+| model_agreement | fs | 0.1764 | step | at most 1 | 0.8236 | model |
+| logic_bench | tt | not run | checks | at most 0 | | RTL with the model |
+| logic_reset | tt | not run | outputs | at most 0 | | RTL with the model |
+| logic_routing | tt | not run | violations | at most 0 | | routed logic |
+| logic_setup_slow | tt | not run | ns | at least 0 | | routed logic |
+| logic_hold_slow | tt | not run | ns | at least 0 | | routed logic |
+| logic_setup_fast | tt | not run | ns | at least 0 | | routed logic |
+| logic_hold_fast | tt | not run | ns | at least 0 | | routed logic |
+| model_inl | tt | 0.2039 | step | at most 1 | 0.7961 | model |
+| model_inl | ss | 0.1827 | step | at most 1 | 0.8173 | model |
+| model_inl | ff | 0.21 | step | at most 1 | 0.79 | model |
+| model_inl | sf | 0.3325 | step | at most 1 | 0.6675 | model |
+| model_inl | fs | 0.1281 | step | at most 1 | 0.8719 | model |
+| model_calibrated_error | tt | 0.4 | of limit | at most 1 | 0.6 | model |
+| model_calibrated_error | ss | 0.4643 | of limit | at most 1 | 0.5357 | model |
+| model_calibrated_error | ff | 0.5 | of limit | at most 1 | 0.5 | model |
+| model_calibrated_error | sf | 0.4808 | of limit | at most 1 | 0.5192 | model |
+| model_calibrated_error | fs | 0.2885 | of limit | at most 1 | 0.7115 | model |
+| shorted_row | tt | not run | of limit | at most 1 | | transistors, extracted core |
+| shorted_row | ss | not run | of limit | at most 1 | | transistors, extracted core |
+| shorted_row | ff | not run | of limit | at most 1 | | transistors, extracted core |
+| shorted_row | sf | not run | of limit | at most 1 | | transistors, extracted core |
+| shorted_row | fs | not run | of limit | at most 1 | | transistors, extracted core |
+| plate_switch | tt | 14.78 | ohm | at most 100 | 85.22 | transistors, schematic |
+| plate_switch | ss | 48.03 | ohm | at most 100 | 51.97 | transistors, schematic |
+| plate_switch | ff | 9.915 | ohm | at most 100 | 90.08 | transistors, schematic |
+| plate_switch | sf | 19.14 | ohm | at most 100 | 80.86 | transistors, schematic |
+| plate_switch | fs | 10.31 | ohm | at most 100 | 89.69 | transistors, schematic |
+| wake_code | tt | not run | code | at most 1 | | transistors, extracted core |
+| wake_code | ss | not run | code | at most 1 | | transistors, extracted core |
+| wake_code | ff | not run | code | at most 1 | | transistors, extracted core |
+| wake_code | sf | not run | code | at most 1 | | transistors, extracted core |
+| wake_code | fs | not run | code | at most 1 | | transistors, extracted core |
+| noise | tt | 0.1518 | step | at most 0.3 | 0.1482 | transistors, extracted core |
+| noise | ss | 0.168 | step | at most 0.3 | 0.132 | transistors, extracted core |
+| noise | ff | 0.1306 | step | at most 0.3 | 0.1694 | transistors, extracted core |
+| noise | sf | 0.1782 | step | at most 0.3 | 0.1218 | transistors, extracted core |
+| noise | fs | 0.1317 | step | at most 0.3 | 0.1683 | transistors, extracted core |
+
+<!-- end of datasheet table -->
+
+The table above, and every plot below, come from single-bench runs of `signoff sim` on the
+working tree, not from a CI run. They are the linearity, model, startup and noise benches
+at the five corners in one run, code30 with 30 mismatch samples at tt in a second, and
+azloop, biasloop and plateswitch at the five corners in a third. The measure, defects,
+checkerboard, wake, logic and flow benches were not part of these runs, so their rows read
+"not run". The supply current is judged at tt only.
+
+## Plots
+
+Each plot names the run that made it at its foot, and whether its figures come from the
+transistors with the extracted core or from the model.
+
+![Code against true capacitance at five corners](transfer.png)
+
+The transfer plot shows the nine linearity cells (10 to 50 fF drawn) of the linearity
+bench as points, at their true capacitance at each corner, and the model's 0.5 fF sweep
+with 24 units as steps.
+
+![Endpoint INL and calibrated error](linearity.png)
+
+The INL is the fractional code (code_frac) less the line through the 10 and 50 fF cells.
+The calibrated error uses the integer codes, with the calibration above on the 15 and
+45 fF cells. Its dashed limit is the larger of 2 fF and 5% of the reading, and the dotted
+line is the 1 fF stretch goal. The lower panel gives the same error as a share of the
+limit. Points are the transistors, lines are the model.
+
+![Mismatch histogram of a 30 fF cell](histogram.png)
+
+The histogram holds code_frac of the 30 mismatch samples of the code30 bench at tt, before
+calibration.
+
+![Bias start-up after a 10 us supply ramp](startup.png)
+
+The start-up plot shows the unit current and the unit gate voltage (vbn) of the bias while
+the supply ramps over 10 us (dark band), and while the bias is powered down from 20 to
+25 us (light band). The legend gives the time from the end of the ramp until the unit
+current and the detector's bias current stay within 2% of their final values.
+
+![Code noise estimate](noise.png)
+
+The noise plot shows the estimated code sigma of one 30 fF reading and its terms at each
+corner.
+
+## Noise
+
+ngspice's devices are silent in transient, so every code in the benches above is
+noiseless. The code noise is an estimate from small-signal .noise analyses at the
+operating points of the measurement, integrated over the count, and it is not a
+simulation of the clocked circuit. Its largest terms are the units' current noise over the
+count and the noise that auto-zero leaves on MN.
