@@ -6,8 +6,7 @@ second reading of the plan followed with five more cases. The first cut was then
 from its netlists, benches and CI run, and the plan for the drawn core was read once more.
 The tables keep each fault found, its fix and the test or run in this project that covers
 it. Every bench named here runs in ``signoff run signoff/tetcap.toml`` at the five corners
-unless the row says otherwise. Findings 14 and 15 concern the model and the logic fault,
-which are not built yet.
+unless the row says otherwise.
 
 Plan review
 -----------
@@ -107,8 +106,9 @@ Second reading
      - Rows inl and calibrated_error signed off without layout
      - The reference device, its cascode, the 32 units and the steering pair are one
        subcircuit, core, that the top instances.
-     - Not built yet: the drawn core. Both rows run on the schematic core and stay on the
-       pending list until the extracted core is simulated in the same run.
+     - The core is drawn (layout/core.tcl), and every bench of the whole circuit simulates
+       its extracted netlist, so rows inl and calibrated_error are judged on it.
+       signoff/core.toml checks its DRC, LVS and row core_transfer.
    * - 4
      - Nothing says how long the bias needs after power-down, so a START that comes with
        MEAS counts with a half-settled unit current.

@@ -84,15 +84,18 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit c4ac361 on this machine (`.ci/run` in a
-fresh clone, `signoff run` on signoff/tetcap.toml and signoff/core.toml). Every bench of the
-whole circuit simulates the drawn core from its extracted netlist (Magic, capacitance only)
-and the other blocks from their schematics, with estimated wire loads. The measure bench runs
-the gate-level logic on transistors, and every other bench of the whole circuit runs the RTL
-in d_cosim behind kit buffer cells. The block benches (azloop, biasloop, startup, noise,
-plateswitch) simulate schematics only. The core bench simulates the extracted core alone,
-with the bias and detector as schematics. The margin is the distance to the limit at the
-worst corner, in the row's unit.
+The figures below come from the CI run of commit ecf5469 on this machine (`.ci/run` in a
+fresh clone, `signoff run` on signoff/tetcap.toml and signoff/core.toml). Every bench that
+instantiates the core simulates it from its extracted netlist (Magic, capacitance only) and
+the other blocks from their schematics, with estimated wire loads. That covers the whole
+circuit and the block benches azloop, biasloop, startup and noise. plateswitch simulates
+the switches alone as a schematic. The measure bench runs the gate-level logic on
+transistors, and every other bench of the whole circuit runs the RTL in d_cosim behind kit
+buffer cells. The model rows come from the real-number model with parameters from block
+simulations at the same corner, the logic rows from the RTL around the model at tt, and the
+flow rows from the routed logic. The margin is the distance to the limit at the worst
+corner, in the row's unit. signoff's own table labels every row of signoff/tetcap.toml "on
+the schematic", because some blocks of each bench stay schematics.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -114,6 +117,14 @@ worst corner, in the row's unit.
 | Plate switch resistance, ohm | at most 100 (own row) | schematic | 14.8 | 48.0 | 9.9 | 19.1 | 10.3 | 52 at ss |
 | Code change when started at the minimum wake time | at most 1 (own row) | extracted core | 0 | 0 | 0 | 0 | 0 | 1 |
 | Code of a 30 fF cell from the core's current (core bench) | 16 to 35 | extracted core alone | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 2.9 at ss |
+| Model against transistors at 30 fF, step | at most 1 | model and extracted core | 0.070 | 0.108 | 0.109 | 0.004 | 0.176 | 0.824 at fs |
+| Model INL, 10 to 50 fF in 0.5 fF steps, step | at most 1 (own row) | model | 0.204 | 0.183 | 0.210 | 0.333 | 0.128 | 0.667 at sf |
+| Model calibrated error, share of the limit | at most 1 (own row) | model | 0.40 | 0.46 | 0.50 | 0.48 | 0.29 | 0.50 at ff |
+| Failed checks of the logic bench (9,334 checks) | 0 | RTL and model | 0 | | | | | 0 |
+| Unknown outputs after reset, Icarus | 0 | RTL | 0 | | | | | 0 |
+| Routing violations | 0 | routed logic | 0 | | | | | 0 |
+| Setup slack, slow and fast corners, ns | at least 0 | routed logic | 13.14 slow, 14.49 fast | | | | | 13.14 |
+| Hold slack, slow and fast corners, ns | at least 0 | routed logic | 0.329 slow, 0.135 fast | | | | | 0.135 |
 
 The supply current is judged at tt only, and the other corners are printed. The code noise
 is an estimate from small-signal .noise analyses at the operating points of the measurement,
@@ -238,42 +249,54 @@ Code 63 cannot tell a short from a cell above the range (full scale about 72 fF 
 ## Sign-off
 
 `signoff run signoff/tetcap.toml` holds every figure of the whole circuit to the
-specification at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt.
-`signoff run signoff/core.toml` checks the drawn core: DRC, LVS and the core bench on its
-extracted netlist at the same corners. The last line of each is the verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list,
-signoff/pending, which also lists every part of the specification not built yet. In the CI
-run above the whole circuit ends SIGNOFF OPEN (the model and logic rows are not built) and
-the core ends SIGNOFF PASS.
+specification at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt,
+with the model, logic and flow benches and three planted faults (the plate switch's body,
+one column switch's body on MN, and `found` not cleared on a new measurement).
+`signoff run signoff/core.toml` checks the drawn core: DRC, LVS, the core bench on its
+extracted netlist at the same corners and a planted layout fault. The last line of each is
+the verdict. Only SIGNOFF PASS is signed off. In the CI run above both end SIGNOFF PASS,
+with every planted fault caught. signoff/pending lists what is still open: the CPU budget
+and the measure bench's run time.
 
 ## Run time
 
-The CI run took 1506 s of wall time on this machine's 8 cores, from `make clean` to the last
-verdict. Each bench run is one ngspice thread, and its time below is the wall time of that
-run (its log's time less its deck's) in the CI run, with all 8 cores busy.
+The CI run took 2374 s of wall time on this machine's 8 cores, from `make clean` to the last
+verdict. Each bench run is one ngspice thread (the flow also runs on one thread), and its
+time below is the wall time of that run (its log's time less its deck's) in the CI run, with
+all 8 cores busy.
 
 | Bench | Runs | Time of one run, min | CPU-minutes |
 |---|---|---|---|
-| measure (gate-level logic) | 5 corners | 10.9 to 15.7 | 63.5 |
-| code30 | 30 mismatch samples at tt | 0.9 to 1.4 | 35.0 |
-| linearity | 5 corners | 6.5 to 7.1 | 34.2 |
-| checkerboard | 5 corners | 4.1 to 4.8 | 22.5 |
-| defects | 5 corners | 3.5 to 4.0 | 18.4 |
-| wake | 5 corners | 1.4 to 1.6 | 7.8 |
+| measure (gate-level logic) | 5 corners | 11.5 to 18.5 | 72.9 |
+| code30 | 30 mismatch samples at tt | 1.1 to 1.7 | 40.9 |
+| linearity | 5 corners | 6.9 to 8.1 | 38.1 |
+| checkerboard | 5 corners | 5.0 to 5.8 | 27.5 |
+| defects | 5 corners | 3.9 to 4.4 | 20.2 |
+| model | 5 corners | 3.3 to 4.0 | 18.2 |
+| model fault (column switch body) | 5 corners | 2.8 to 3.1 | 14.6 |
+| wake | 5 corners | 1.7 to 1.9 | 9.0 |
 | noise | 5 corners | 0.6 to 0.8 | 3.5 |
+| flow | 1 | 2.3 | 2.3 |
+| logic | 1 | 2.0 | 2.0 |
+| logic fault (`found` not cleared) | 1 | 1.6 | 1.6 |
 | biasloop, startup, azloop, plateswitch | 5 corners each | under 0.3 | 2.1 |
 | core (signoff/core.toml) | 5 corners | under 0.2 | 0.5 |
 | plate_switch fault | 5 corners | under 0.1 | 0.0 |
-| Sum | | | 187.4 |
+| Sum | | | 253.4 |
 
 The budget is 150 CPU-minutes for all bench runs of one CI run, with no run over 8 minutes
-and one measure run at most 5 minutes. It is not met. The sum is 187.4 and the longest run
-is 15.7 minutes (measure at fs). One measure run at tt takes 7.0 minutes alone, of which
-3.3 minutes is ngspice's netlist expansion and parsing, which grow with the square of the
-device count (the gate-level logic is 2,500 of its 3,300 transistors). With 8 runs at once
-each run slows by up to 2 times. A machine with 2 cores runs 2 at once, so its runs should
-be nearer the times alone, but no CI run was made on one. Both misses are listed in
-signoff/pending with the attempts made.
+and one measure run at most 5 minutes. It is not met. The sum is 253.4 and the longest run
+is 18.5 minutes (measure). The model bench, its fault and the logic and flow benches added
+38.7 CPU-minutes to this CI run. The benches that were there before took 214.7, against
+187.4 in the CI run of c4ac361 with the same decks, so each of their runs was slower in a
+run with more benches. The cause of that was not measured. One
+measure run at tt takes 7.0 minutes alone, of which 3.3 minutes is ngspice's subcircuit
+expansion and parsing. That part grows with the square of the transistor count, because
+each of the kit's transistor subcircuits carries 48 binned model cards that ngspice copies
+for every instance, and the gate-level logic is 2,500 of the measure deck's 3,300
+transistors. On a machine with 2 cores the bench runs alone would take about two hours, so
+a CI run there would not land within 120 minutes. No CI run was made on one. Both misses
+are listed in signoff/pending with the attempts made.
 
 ## Files
 

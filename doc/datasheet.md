@@ -112,16 +112,16 @@ block simulations at the same corner. The margin is the distance to the limit in
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 
-<!-- datasheet table: paste the output of make datasheet for the final CI run here -->
+<!-- datasheet table: printed by scripts/datasheet.py from the CI run of ecf5469 -->
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| main_typical | tt | not run | code | 21 to 29 | | transistors, extracted core |
-| main_corners | tt | not run | code | 16 to 35 | | transistors, extracted core |
-| main_corners | ss | not run | code | 16 to 35 | | transistors, extracted core |
-| main_corners | ff | not run | code | 16 to 35 | | transistors, extracted core |
-| main_corners | sf | not run | code | 16 to 35 | | transistors, extracted core |
-| main_corners | fs | not run | code | 16 to 35 | | transistors, extracted core |
+| main_typical | tt | 26 | code | 21 to 29 | 3 | transistors, extracted core |
+| main_corners | tt | 26 | code | 16 to 35 | 9 | transistors, extracted core |
+| main_corners | ss | 33 | code | 16 to 35 | 2 | transistors, extracted core |
+| main_corners | ff | 20 | code | 16 to 35 | 4 | transistors, extracted core |
+| main_corners | sf | 27 | code | 16 to 35 | 8 | transistors, extracted core |
+| main_corners | fs | 26 | code | 16 to 35 | 9 | transistors, extracted core |
 | inl | tt | 0.1028 | step | at most 1 | 0.8972 | transistors, extracted core |
 | inl | ss | 0.0617 | step | at most 1 | 0.9383 | transistors, extracted core |
 | inl | ff | 0.0698 | step | at most 1 | 0.9302 | transistors, extracted core |
@@ -138,27 +138,27 @@ this table and redraws the plots from a run folder.
 | calibrated_error_1ff | sf | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core |
 | calibrated_error_1ff | fs | 0.3846 | fF | at most 1 (stretch) | 0.6154 | transistors, extracted core |
 | code_sigma | tt, sigma of 30 samples | 0.451 | step | at most 1 | 0.549 | transistors, extracted core |
-| open_cell | tt | not run | code | at most 1 | | transistors, extracted core |
-| open_cell | ss | not run | code | at most 1 | | transistors, extracted core |
-| open_cell | ff | not run | code | at most 1 | | transistors, extracted core |
-| open_cell | sf | not run | code | at most 1 | | transistors, extracted core |
-| open_cell | fs | not run | code | at most 1 | | transistors, extracted core |
-| short_cell | tt | not run | code | at least 63 | | transistors, extracted core |
-| short_cell | ss | not run | code | at least 63 | | transistors, extracted core |
-| short_cell | ff | not run | code | at least 63 | | transistors, extracted core |
-| short_cell | sf | not run | code | at least 63 | | transistors, extracted core |
-| short_cell | fs | not run | code | at least 63 | | transistors, extracted core |
-| checkerboard | tt | not run | bits | at most 0 | | transistors, extracted core |
-| checkerboard | ss | not run | bits | at most 0 | | transistors, extracted core |
-| checkerboard | ff | not run | bits | at most 0 | | transistors, extracted core |
-| checkerboard | sf | not run | bits | at most 0 | | transistors, extracted core |
-| checkerboard | fs | not run | bits | at most 0 | | transistors, extracted core |
-| measure_time | tt | not run | us | at most 4 | | transistors, extracted core |
-| measure_time | ss | not run | us | at most 4 | | transistors, extracted core |
-| measure_time | ff | not run | us | at most 4 | | transistors, extracted core |
-| measure_time | sf | not run | us | at most 4 | | transistors, extracted core |
-| measure_time | fs | not run | us | at most 4 | | transistors, extracted core |
-| supply_current | tt | not run | uA | at most 50 | | transistors, extracted core |
+| open_cell | tt | 0 | code | at most 1 | 1 | transistors, extracted core |
+| open_cell | ss | 0 | code | at most 1 | 1 | transistors, extracted core |
+| open_cell | ff | 0 | code | at most 1 | 1 | transistors, extracted core |
+| open_cell | sf | 0 | code | at most 1 | 1 | transistors, extracted core |
+| open_cell | fs | 0 | code | at most 1 | 1 | transistors, extracted core |
+| short_cell | tt | 63 | code | at least 63 | 0 | transistors, extracted core |
+| short_cell | ss | 63 | code | at least 63 | 0 | transistors, extracted core |
+| short_cell | ff | 63 | code | at least 63 | 0 | transistors, extracted core |
+| short_cell | sf | 63 | code | at least 63 | 0 | transistors, extracted core |
+| short_cell | fs | 63 | code | at least 63 | 0 | transistors, extracted core |
+| checkerboard | tt | 0 | bits | at most 0 | 0 | transistors, extracted core |
+| checkerboard | ss | 0 | bits | at most 0 | 0 | transistors, extracted core |
+| checkerboard | ff | 0 | bits | at most 0 | 0 | transistors, extracted core |
+| checkerboard | sf | 0 | bits | at most 0 | 0 | transistors, extracted core |
+| checkerboard | fs | 0 | bits | at most 0 | 0 | transistors, extracted core |
+| measure_time | tt | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core |
+| measure_time | ss | 3.765 | us | at most 4 | 0.2346 | transistors, extracted core |
+| measure_time | ff | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core |
+| measure_time | sf | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core |
+| measure_time | fs | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core |
+| supply_current | tt | 14.64 | uA | at most 50 | 35.36 | transistors, extracted core |
 | autozero_stability | tt | 80.44 | deg | at least 60 | 20.44 | transistors, extracted core |
 | autozero_stability | ss | 80.66 | deg | at least 60 | 20.66 | transistors, extracted core |
 | autozero_stability | ff | 80.46 | deg | at least 60 | 20.46 | transistors, extracted core |
@@ -179,13 +179,13 @@ this table and redraws the plots from a run folder.
 | model_agreement | ff | 0.1094 | step | at most 1 | 0.8906 | model |
 | model_agreement | sf | 0.0036 | step | at most 1 | 0.9964 | model |
 | model_agreement | fs | 0.1764 | step | at most 1 | 0.8236 | model |
-| logic_bench | tt | not run | checks | at most 0 | | RTL with the model |
-| logic_reset | tt | not run | outputs | at most 0 | | RTL with the model |
-| logic_routing | tt | not run | violations | at most 0 | | routed logic |
-| logic_setup_slow | tt | not run | ns | at least 0 | | routed logic |
-| logic_hold_slow | tt | not run | ns | at least 0 | | routed logic |
-| logic_setup_fast | tt | not run | ns | at least 0 | | routed logic |
-| logic_hold_fast | tt | not run | ns | at least 0 | | routed logic |
+| logic_bench | tt | 0 | checks | at most 0 | 0 | RTL with the model |
+| logic_reset | tt | 0 | outputs | at most 0 | 0 | RTL with the model |
+| logic_routing | tt | 0 | violations | at most 0 | 0 | routed logic |
+| logic_setup_slow | tt | 13.14 | ns | at least 0 | 13.14 | routed logic |
+| logic_hold_slow | tt | 0.3287 | ns | at least 0 | 0.3287 | routed logic |
+| logic_setup_fast | tt | 14.49 | ns | at least 0 | 14.49 | routed logic |
+| logic_hold_fast | tt | 0.1349 | ns | at least 0 | 0.1349 | routed logic |
 | model_inl | tt | 0.2039 | step | at most 1 | 0.7961 | model |
 | model_inl | ss | 0.1827 | step | at most 1 | 0.8173 | model |
 | model_inl | ff | 0.21 | step | at most 1 | 0.79 | model |
@@ -196,21 +196,21 @@ this table and redraws the plots from a run folder.
 | model_calibrated_error | ff | 0.5 | of limit | at most 1 | 0.5 | model |
 | model_calibrated_error | sf | 0.4808 | of limit | at most 1 | 0.5192 | model |
 | model_calibrated_error | fs | 0.2885 | of limit | at most 1 | 0.7115 | model |
-| shorted_row | tt | not run | of limit | at most 1 | | transistors, extracted core |
-| shorted_row | ss | not run | of limit | at most 1 | | transistors, extracted core |
-| shorted_row | ff | not run | of limit | at most 1 | | transistors, extracted core |
-| shorted_row | sf | not run | of limit | at most 1 | | transistors, extracted core |
-| shorted_row | fs | not run | of limit | at most 1 | | transistors, extracted core |
+| shorted_row | tt | 0 | of limit | at most 1 | 1 | transistors, extracted core |
+| shorted_row | ss | 0 | of limit | at most 1 | 1 | transistors, extracted core |
+| shorted_row | ff | 0 | of limit | at most 1 | 1 | transistors, extracted core |
+| shorted_row | sf | 0 | of limit | at most 1 | 1 | transistors, extracted core |
+| shorted_row | fs | 0 | of limit | at most 1 | 1 | transistors, extracted core |
 | plate_switch | tt | 14.78 | ohm | at most 100 | 85.22 | transistors, schematic |
 | plate_switch | ss | 48.03 | ohm | at most 100 | 51.97 | transistors, schematic |
 | plate_switch | ff | 9.915 | ohm | at most 100 | 90.08 | transistors, schematic |
 | plate_switch | sf | 19.14 | ohm | at most 100 | 80.86 | transistors, schematic |
 | plate_switch | fs | 10.31 | ohm | at most 100 | 89.69 | transistors, schematic |
-| wake_code | tt | not run | code | at most 1 | | transistors, extracted core |
-| wake_code | ss | not run | code | at most 1 | | transistors, extracted core |
-| wake_code | ff | not run | code | at most 1 | | transistors, extracted core |
-| wake_code | sf | not run | code | at most 1 | | transistors, extracted core |
-| wake_code | fs | not run | code | at most 1 | | transistors, extracted core |
+| wake_code | tt | 0 | code | at most 1 | 1 | transistors, extracted core |
+| wake_code | ss | 0 | code | at most 1 | 1 | transistors, extracted core |
+| wake_code | ff | 0 | code | at most 1 | 1 | transistors, extracted core |
+| wake_code | sf | 0 | code | at most 1 | 1 | transistors, extracted core |
+| wake_code | fs | 0 | code | at most 1 | 1 | transistors, extracted core |
 | noise | tt | 0.1518 | step | at most 0.3 | 0.1482 | transistors, extracted core |
 | noise | ss | 0.168 | step | at most 0.3 | 0.132 | transistors, extracted core |
 | noise | ff | 0.1306 | step | at most 0.3 | 0.1694 | transistors, extracted core |
@@ -219,12 +219,10 @@ this table and redraws the plots from a run folder.
 
 <!-- end of datasheet table -->
 
-The table above, and every plot below, come from single-bench runs of `signoff sim` on the
-working tree, not from a CI run. They are the linearity, model, startup and noise benches
-at the five corners in one run, code30 with 30 mismatch samples at tt in a second, and
-azloop, biasloop and plateswitch at the five corners in a third. The measure, defects,
-checkerboard, wake, logic and flow benches were not part of these runs, so their rows read
-"not run". The supply current is judged at tt only.
+The table above and every plot below come from the CI run of commit ecf5469 on this
+machine (`.ci/run` in a fresh clone, `signoff run` on signoff/tetcap.toml), made with `make
+datasheet RUN=build/signoff/tetcap NAME="CI run of ecf5469"`. The supply current is judged
+at tt only.
 
 ## Plots
 
