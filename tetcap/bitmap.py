@@ -134,8 +134,8 @@ def classify(code, capacitance_ff, min_ff, open_ff):
     if code == TOP_CODE:
         return SHORT_OR_OVER
 
-    # Count a near-zero reading as open too, because the model reads an empty cell one code
-    # above 0 at tt, where the transistors read 0.
+    # Count a near-zero reading as open too, because a cell of a few fF, which holds no
+    # usable charge, can read a code or two above 0.
     if code == OPEN_CODE or capacitance_ff < open_ff:
         return OPEN
     if capacitance_ff < min_ff:
