@@ -6,6 +6,7 @@ module model_tb;
     localparam real PERIOD = 50.0;
     localparam int LATENCY = 3;
     localparam int WAKE_CYCLES = 40;
+    localparam int MEASURE_CYCLES = 76;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -96,7 +97,16 @@ module model_tb;
             start = 1'b1;
             repeat (4) @(negedge clk);
             start = 1'b0;
-            @(posedge done);
+
+            // Wait for DONE, or stop when the sequencer ignored START
+            fork
+                @(posedge done);
+                begin
+                    repeat (2 * MEASURE_CYCLES) @(negedge clk);
+                    $fatal(1, "model_tb: no DONE for cell %0d", index);
+                end
+            join_any
+            disable fork;
             @(negedge clk);
             $display("measure %0d row %0d col %0d ff %0.4f code %0d code_frac %0.4f", index, cell_row,
                      cell_col, capacitance_ff, code,
