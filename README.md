@@ -84,7 +84,7 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit ecf5469 on this machine (`.ci/run` in a
+The figures below come from the CI run of commit 2c483c8 on this machine (`.ci/run` in a
 fresh clone, `signoff run` on signoff/tetcap.toml and signoff/core.toml). Every bench that
 instantiates the core simulates it from its extracted netlist (Magic, capacitance only) and
 the other blocks from their schematics, with estimated wire loads. That covers the whole
@@ -260,42 +260,42 @@ and the measure bench's run time.
 
 ## Run time
 
-The CI run took 2374 s of wall time on this machine's 8 cores, from `make clean` to the last
+The CI run took 1931 s of wall time on this machine's 8 cores, from `make clean` to the last
 verdict. Each bench run is one ngspice thread (the flow also runs on one thread), and its
 time below is the wall time of that run (its log's time less its deck's) in the CI run, with
 all 8 cores busy.
 
 | Bench | Runs | Time of one run, min | CPU-minutes |
 |---|---|---|---|
-| measure (gate-level logic) | 5 corners | 11.5 to 18.5 | 72.9 |
-| code30 | 30 mismatch samples at tt | 1.1 to 1.7 | 40.9 |
-| linearity | 5 corners | 6.9 to 8.1 | 38.1 |
-| checkerboard | 5 corners | 5.0 to 5.8 | 27.5 |
-| defects | 5 corners | 3.9 to 4.4 | 20.2 |
-| model | 5 corners | 3.3 to 4.0 | 18.2 |
-| model fault (column switch body) | 5 corners | 2.8 to 3.1 | 14.6 |
-| wake | 5 corners | 1.7 to 1.9 | 9.0 |
-| noise | 5 corners | 0.6 to 0.8 | 3.5 |
-| flow | 1 | 2.3 | 2.3 |
-| logic | 1 | 2.0 | 2.0 |
-| logic fault (`found` not cleared) | 1 | 1.6 | 1.6 |
-| biasloop, startup, azloop, plateswitch | 5 corners each | under 0.3 | 2.1 |
-| core (signoff/core.toml) | 5 corners | under 0.2 | 0.5 |
+| measure (gate-level logic) | 5 corners | 9.0 to 13.4 | 54.4 |
+| code30 | 30 mismatch samples at tt | 0.9 to 1.4 | 33.2 |
+| linearity | 5 corners | 5.6 to 6.6 | 31.0 |
+| checkerboard | 5 corners | 3.8 to 4.6 | 20.8 |
+| defects | 5 corners | 3.4 to 3.8 | 17.7 |
+| model | 5 corners | 2.8 to 3.1 | 14.9 |
+| model fault (column switch body) | 5 corners | 2.4 to 2.7 | 12.7 |
+| wake | 5 corners | 1.2 to 1.5 | 6.7 |
+| noise | 5 corners | 0.5 to 0.7 | 3.0 |
+| flow | 1 | 2.0 | 2.0 |
+| logic | 1 | 1.7 | 1.7 |
+| logic fault (`found` not cleared) | 1 | 1.4 | 1.4 |
+| biasloop, startup, azloop, plateswitch | 5 corners each | under 0.3 | 1.9 |
+| core (signoff/core.toml) | 5 corners | under 0.1 | 0.3 |
 | plate_switch fault | 5 corners | under 0.1 | 0.0 |
-| Sum | | | 253.4 |
+| Sum | | | 201.7 |
 
 The budget is 150 CPU-minutes for all bench runs of one CI run, with no run over 8 minutes
-and one measure run at most 5 minutes. It is not met. The sum is 253.4 and the longest run
-is 18.5 minutes (measure). The model bench, its fault and the logic and flow benches added
-38.7 CPU-minutes to this CI run. The benches that were there before took 214.7, against
-187.4 in the CI run of c4ac361 with the same decks, so each of their runs was slower in a
-run with more benches. The cause of that was not measured. One
-measure run at tt takes 7.0 minutes alone, of which 3.3 minutes is ngspice's subcircuit
-expansion and parsing. That part grows with the square of the transistor count, because
-each of the kit's transistor subcircuits carries 48 binned model cards that ngspice copies
-for every instance, and the gate-level logic is 2,500 of the measure deck's 3,300
-transistors. On a machine with 2 cores the bench runs alone would take about two hours, so
-a CI run there would not land within 120 minutes. No CI run was made on one. Both misses
+and one measure run at most 5 minutes. It is not met. The sum is 201.7 and the longest run
+is 13.4 minutes (measure). The model bench, its fault and the logic and flow benches take
+32.7 CPU-minutes of it. The CI run of ecf5469, with the same decks but for a time-out in
+the model testbench, took 253.4 CPU-minutes and 2374 s, so the sum moves by a quarter from
+one run to the next on this machine. One measure run at tt takes 7.0 minutes alone, of
+which 3.3 minutes is ngspice's subcircuit expansion and parsing. That part grows with the
+square of the transistor count, because each of the kit's transistor subcircuits carries 48
+binned model cards that ngspice copies for every instance, and the gate-level logic is
+2,500 of the measure deck's 3,300 transistors. A machine with 2 cores needs about 100
+minutes for these bench runs at the speed of this run, which leaves little of the 120
+minutes of a CI run for the builds and tests, and no CI run was made on one. Both misses
 are listed in signoff/pending with the attempts made.
 
 ## Files

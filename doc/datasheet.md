@@ -112,7 +112,7 @@ block simulations at the same corner. The margin is the distance to the limit in
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 
-<!-- datasheet table: printed by scripts/datasheet.py from the CI run of ecf5469 -->
+<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 2c483c8 -->
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -219,9 +219,9 @@ this table and redraws the plots from a run folder.
 
 <!-- end of datasheet table -->
 
-The table above and every plot below come from the CI run of commit ecf5469 on this
+The table above and every plot below come from the CI run of commit 2c483c8 on this
 machine (`.ci/run` in a fresh clone, `signoff run` on signoff/tetcap.toml), made with `make
-datasheet RUN=build/signoff/tetcap NAME="CI run of ecf5469"`. The supply current is judged
+datasheet RUN=build/signoff/tetcap NAME="CI run of 2c483c8"`. The supply current is judged
 at tt only.
 
 ## Plots

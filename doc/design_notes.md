@@ -197,8 +197,8 @@ as above. A stopped clock in the checkerboard saved only 10% and moved the sense
 amplifier's reference from 0.45 V to 0.90 V, so it was not kept. The measure bench alone is
 63.5 CPU-minutes of the 187.4, and every run slows by up to 2 times with 8 runs at once.
 The CI run of ecf5469, with the model bench, its fault, and the logic and flow benches,
-spent 253.4 CPU-minutes. The new benches took 38.7 of them, and the others took 214.7
-with the same decks. ngspice's accounting of a test deck of kit inverters shows where the
+spent 253.4 CPU-minutes, of which the new benches took 38.7. The CI run of 2c483c8, with the
+same decks, spent 201.7, of which the new benches took 32.7. ngspice's accounting of a test deck of kit inverters shows where the
 parse time goes: 400 transistors load in 3.9 s, 800 in 14.7 s and 1,600 in 61.8 s, nearly
 all of it in subcircuit and parameter expansion. Each of the kit's transistor subcircuits
 carries 48 binned model cards, which are copied for every instance. An RTL bench holds about
