@@ -14,14 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tetcap.linearity import NOMINAL_FF, figures_from_log  # noqa: E402
+from tetcap.model import LAST_VALID_CODE, MEASURE_LINE  # noqa: E402
 from tetcap.transfer import CAL_HIGH_FF, CAL_LOW_FF, LogError, calibrated_profile, inl_profile, read_figures  # noqa: E402
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 COLORS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green", "sf": "tab:red", "fs": "tab:purple"}
-LAST_VALID_CODE = 60
 DPI = 100
-
-SWEEP_LINE = re.compile(r"measure (\d+) row (\d+) col (\d+) ff (\S+) code (\d+) code_frac (\S+)")
 
 NOISE_TERMS = {
     "units_step": "current units",
@@ -197,7 +195,7 @@ def read_sweep(path):
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.startswith("measure "):
             continue
-        found = SWEEP_LINE.fullmatch(line.strip())
+        found = MEASURE_LINE.fullmatch(line.strip())
         try:
             if not found:
                 raise ValueError

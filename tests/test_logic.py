@@ -206,3 +206,5 @@ def test_logic_bench_counts():
         logic_bench.read_counts(text, ["reset_unknowns"])
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_counts("failures = x\n", ["failures"])
+    with pytest.raises(logic_bench.BenchError, match="not a count"):
+        logic_bench.read_counts("failures = 1.5\n", ["failures"])

@@ -17,7 +17,6 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SIZE = 16
 OPEN_CODE = 0
 TOP_CODE = 63
-LAST_VALID_CODE = 60
 REFERENCE_ROW = 0
 REFERENCE_COL = 0
 
@@ -122,8 +121,8 @@ def calibrate(references):
     """Two-point calibration from the 15 and 45 fF reference readings."""
     low, high = (reading.code for reading in references)
     for code in (low, high):
-        if not OPEN_CODE < code <= LAST_VALID_CODE:
-            raise MapError(f"reference code {code} is outside 1 to {LAST_VALID_CODE}, so it cannot calibrate")
+        if not OPEN_CODE < code <= model.LAST_VALID_CODE:
+            raise MapError(f"reference code {code} is outside 1 to {model.LAST_VALID_CODE}, so it cannot calibrate")
     if high <= low:
         raise MapError(f"reference codes {low} and {high} do not rise, so the gain is undefined")
     return Calibration(low, high)

@@ -243,9 +243,9 @@ def run_deck(folder, name, title, body):
 def characterize(folder):
     """Run the block simulations of one corner and return its model parameters."""
     folder = Path(folder)
-    vplate = float(os.environ["SIGNOFF_VPLATE"]) if os.environ.get("SIGNOFF_VPLATE") else None
-    if vplate is None:
+    if not os.environ.get("SIGNOFF_VPLATE"):
         raise SimulationError("SIGNOFF_VPLATE is not set")
+    vplate = float(os.environ["SIGNOFF_VPLATE"])
     array = expand(ROOT / "ip" / "array.spice")
 
     run_deck(folder, "current", "tetcap model, unit current and leakage",

@@ -1,14 +1,14 @@
 """Logic bench: the RTL around the model, and the reset test."""
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from tetcap import characterize as blocks
+from tetcap import model
 from tetcap.model import MODEL, RTL
+from tetcap.transfer import LogError, read_figures
 
 BENCHES = blocks.ROOT / "benches"
 
@@ -19,29 +19,22 @@ class BenchError(RuntimeError):
 
 def run_testbench(folder, top, sources, arguments=()):
     """Compile and run one Icarus testbench; returns its output."""
-    folder = Path(folder)
-    output = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(path) for path in sources]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed for {top}: {result.stderr.strip()}")
+    vvp = model.compile_testbench(folder, top, sources)
     print(f"progress: running {top}", flush=True)
-    result = subprocess.run(["vvp", "-n", str(output), *arguments], capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{top}.log").write_text(text)
-    if result.returncode != 0 or "FATAL" in text:
-        raise BenchError(f"{top} failed: {text.strip()[-400:]}")
-    return text
+    return model.run_vvp(vvp, arguments, Path(folder) / f"{top}.log")
 
 
 def read_counts(text, names):
     """Return {name: int} for lines 'name = N'; each must be present once or more."""
+    try:
+        figures = read_figures(text, names)
+    except LogError as error:
+        raise BenchError(f"{error}: the testbench did not finish") from None
     counts = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
-        if not found:
-            raise BenchError(f"{name} is missing: the testbench did not finish")
-        counts[name] = int(found[-1])
+    for name, value in figures.items():
+        if value < 0 or value != int(value):
+            raise BenchError(f"{name} = {value:g} is not a count")
+        counts[name] = int(value)
     return counts
 
 
@@ -74,6 +67,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.SimulationError, BenchError, ValueError, KeyError) as error:
+    except (blocks.SimulationError, model.ModelError, BenchError, ValueError, KeyError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,10 @@ MODEL = ROOT / "model" / "tetcap_model.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 DEFECTS = {"": 0, "open": 1, "short": 2}
 
-_LINE = re.compile(r"measure (\d+) row (\d+) col (\d+) ff (\S+) code (\d+) code_frac (\S+)")
+# Highest code a trip can give: 64 COUNT cycles less the latency of 3, with 61 and 62 unused
+LAST_VALID_CODE = 60
+
+MEASURE_LINE = re.compile(r"measure (\d+) row (\d+) col (\d+) ff (\S+) code (\d+) code_frac (\S+)")
 
 
 class ModelError(RuntimeError):
@@ -33,17 +36,31 @@ class Reading:
     code_frac: float
 
 
-def compile_model(folder, rtl=RTL):
-    """Compile the model and its testbench; returns the vvp file."""
+def compile_testbench(folder, top, sources):
+    """Compile an Icarus testbench into folder/TOP.vvp; returns that file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / "model.vvp"
-    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", str(output)]
-    command += [str(path) for path in list(rtl) + [MODEL, TESTBENCH]]
+    output = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(path) for path in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+        raise ModelError(f"iverilog failed for {top}: {result.stderr.strip()}")
     return output
+
+
+def run_vvp(vvp, arguments, log):
+    """Run a compiled testbench, keep its output in log, and return it; fails on $fatal."""
+    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    Path(log).write_text(text)
+    if result.returncode != 0 or "FATAL" in text:
+        raise ModelError(f"{Path(vvp).stem} failed: {text.strip()[-400:]}")
+    return text
+
+
+def compile_model(folder, rtl=RTL):
+    """Compile the model and its testbench; returns the vvp file."""
+    return compile_testbench(folder, "model_tb", list(rtl) + [MODEL, TESTBENCH])
 
 
 def write_cells(path, cells):
@@ -64,7 +81,7 @@ def parse_readings(text, cells):
     """Match the testbench's measure lines to the cells, in order."""
     readings = []
     for line in text.splitlines():
-        match = _LINE.fullmatch(line.strip())
+        match = MEASURE_LINE.fullmatch(line.strip())
         if match:
             index = int(match[1])
             if index != len(readings) or index >= len(cells):
@@ -80,9 +97,5 @@ def measure(vvp, parameters, cells, units=24, folder=None, name="cells"):
     folder = Path(folder or Path(vvp).parent)
     cell_file = folder / f"{name}.txt"
     write_cells(cell_file, cells)
-    command = ["vvp", "-n", str(vvp), f"+params={parameters}", f"+cells={cell_file}", f"+units={units}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return parse_readings(result.stdout, cells)
+    arguments = [f"+params={parameters}", f"+cells={cell_file}", f"+units={units}"]
+    return parse_readings(run_vvp(vvp, arguments, folder / f"{name}.log"), cells)

@@ -10,9 +10,7 @@ from tetcap import model
 from tetcap.transfer import LogError, calibration_errors, endpoint_inl, read_figures
 
 SWEEP_FF = [10.0 + 0.5 * step for step in range(81)]
-UNIT_COUNTS = (12, 24, 32)
 NOMINAL_UNITS = 24
-LAST_VALID_CODE = 60
 
 
 def transistor_run(folder):
@@ -34,12 +32,12 @@ def full_scale(caps, fractions):
     slope = (fractions[-1] - fractions[0]) / (caps[-1] - caps[0])
     if slope <= 0:
         raise ValueError("the code does not rise with capacitance")
-    return caps[0] + (LAST_VALID_CODE + 1 - fractions[0]) / slope
+    return caps[0] + (model.LAST_VALID_CODE + 1 - fractions[0]) / slope
 
 
 def sweep_figures(readings):
     """INL, calibrated error and full scale of one sweep, over the cells below full scale."""
-    valid = [reading for reading in readings if reading.code <= LAST_VALID_CODE]
+    valid = [reading for reading in readings if reading.code <= model.LAST_VALID_CODE]
     caps = [reading.cell.capacitance_ff for reading in valid]
     fractions = [reading.code_frac for reading in valid]
     codes = [reading.code for reading in valid]
@@ -68,7 +66,7 @@ def main():
 
     # Sweep each unit count
     sweeps = {}
-    for units in UNIT_COUNTS:
+    for units in blocks.UNIT_COUNTS:
         cells = [model.Cell(0, 0, cap) for cap in SWEEP_FF]
         sweeps[units] = sweep_figures(model.measure(vvp, parameter_file, cells, units, folder, f"sweep{units}"))
         print(f"progress: sweep with {units} units done", flush=True)
@@ -94,7 +92,7 @@ def main():
                                                    parameters.az_level_v[NOMINAL_UNITS]) * 1e9,
         "leakage_pa": blocks.interpolate(parameters.leakage, parameters.az_level_v[NOMINAL_UNITS]) * 1e12,
     }
-    for units in UNIT_COUNTS:
+    for units in blocks.UNIT_COUNTS:
         figures[f"inl_lsb_{units}"] = sweeps[units]["inl_lsb"]
         figures[f"full_scale_{units}_ff"] = sweeps[units]["full_scale_ff"]
     for name, value in figures.items():
