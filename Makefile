@@ -28,17 +28,20 @@ build/logic/awake.ic: build/logic/tetcap_logic.spice scripts/flop_state.py rtl/t
 	$(PYTHON) scripts/flop_state.py $< $@ --prefix xdut.xlogic --high 1.6 \
 		--one meas_chain_0 --one meas_sync --count sequencer_wake_count=$(WAKE_CYCLES)
 
-# Draw the core. Stdin is closed so that Magic stops, instead of waiting at its prompt,
-# when the script fails.
+# Draw every block of layout/. Stdin is closed so that Magic stops, instead of waiting at
+# its prompt, when a script fails.
 .PHONY: layout
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
-	test -s build/layout/core.gds
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(addprefix layout-,$(LAYOUTS))
 
-# Picture of the drawn core
-doc/core_layout.png: layout/render.py
-	$(MAKE) layout
-	$(PYTHON_EXE) layout/render.py build/layout/core.gds $@
+layout-%:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
+	test -s build/layout/$*.gds
+
+# Pictures of the drawn blocks
+doc/%_layout.png: layout/%.tcl layout/render.py
+	$(MAKE) layout-$*
+	$(PYTHON_EXE) layout/render.py build/layout/$*.gds $@
 
 # Give the benches the wake time of the RTL
 build/logic/timing.inc: rtl/tetcap_logic.sv
@@ -52,10 +55,14 @@ test: pytest signoff
 pytest: logic
 	$(PYTHON) -m pytest -v tests
 
+# Run every configuration of signoff/, and fail when any fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: logic layout
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/core.toml || status=1; \
+	for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 # Measure a 30 fF cell at one corner

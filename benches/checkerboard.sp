@@ -1,4 +1,5 @@
 * tetcap checkerboard on the critical column
+.option klu
 
 .include $ROOT/ip/array.spice
 .include $ROOT/ip/tetcap.spice

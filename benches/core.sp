@@ -1,6 +1,7 @@
 tetcap core discharge current and transfer
 .csparam vpl={vplate}
 .csparam period=50e-9
+.option klu
 
 .include ../ip/bias.spice
 .include ../ip/detector.spice

@@ -1,5 +1,6 @@
 tetcap measure, gate-level logic
 .csparam half={vdd/2}
+.option klu
 
 .include pins.inc
 .include captrue.inc

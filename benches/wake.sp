@@ -1,5 +1,6 @@
 tetcap wake, RTL logic in d_cosim
 .csparam half={vdd/2}
+.option klu
 
 .include pins.inc
 .include reset.inc

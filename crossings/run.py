@@ -6,15 +6,18 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-# Each block's shortest bench, by deck, and the configuration that runs it
+# Each block's shortest bench, by deck, the configuration that runs it and its crossings
+# The linearity bench runs at the two crossings that stretch the calibrated error most.
+ALL = None
 BENCHES = [
-    ("crossings/crossings.toml", "benches/checkerboard.sp"),
-    ("crossings/crossings.toml", "benches/noise.sp"),
-    ("crossings/crossings.toml", "benches/startup.sp"),
-    ("crossings/crossings.toml", "benches/azloop.sp"),
-    ("crossings/crossings.toml", "benches/biasloop.sp"),
-    ("crossings/crossings.toml", "benches/plateswitch.sp"),
-    ("crossings/core.toml", "benches/core.sp"),
+    ("crossings/crossings.toml", "benches/checkerboard.sp", ALL),
+    ("crossings/crossings.toml", "benches/noise.sp", ALL),
+    ("crossings/crossings.toml", "benches/startup.sp", ALL),
+    ("crossings/crossings.toml", "benches/azloop.sp", ALL),
+    ("crossings/crossings.toml", "benches/biasloop.sp", ALL),
+    ("crossings/crossings.toml", "benches/plateswitch.sp", ALL),
+    ("crossings/crossings.toml", "benches/linearity.sp", ["fast_hot_low_supply", "slow_cold_high_supply"]),
+    ("crossings/core.toml", "benches/core.sp", ALL),
 ]
 CORNERS = "crossings/corners.toml"
 OUT = "build/crossings"
@@ -28,8 +31,9 @@ The sign-off corners pair each process corner with one supply and one temperatur
 crossings below take the other ends of the specification's ranges (1.62 to 1.98 V, -40 to
 85 C) with the slow and fast corners, and pair slow or fast transistors with the opposite
 resistor and capacitor corner. VPLATE is VDD/2 at every crossing. Each block's shortest
-bench runs once at each crossing, on the same netlists as in sign-off (the drawn core as
-extracted, the other blocks as schematics). CI does not run them.
+bench runs once at each crossing, and the linearity bench at the two crossings named in its
+row, on the same netlists as in sign-off (the core, switches, detector and sense amplifier
+as extracted, the other blocks as schematics). CI does not run them.
 
 | Crossing | Transistors | VDD, V | Temperature, C | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,7 +104,7 @@ def simulate(config, bench, corner):
     return result.returncode
 
 
-def results(bench, rows, corners):
+def results(bench, rows, corners, chosen):
     """One line per row, the figure or the status at each crossing."""
     lines = []
     misses = []
@@ -109,6 +113,9 @@ def results(bench, rows, corners):
         cells = []
         limit = ""
         for corner in corners:
+            if corner not in chosen:
+                cells.append("not run")
+                continue
             table = os.path.join(OUT, bench, corner, "spec", "table.md")
             try:
                 with open(os.path.join(OUT, bench, f"{corner}.exit")) as code:
@@ -148,7 +155,7 @@ def main(argv):
     # find each bench in its configuration
     jobs = []
     missing = []
-    for config, deck in BENCHES:
+    for config, deck, crossings in BENCHES:
         try:
             merged = load(config)
         except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
@@ -160,17 +167,17 @@ def main(argv):
             continue
         name = found[0]["name"]
         rows = [row for row in merged["spec"] if row["figure"].startswith(name + ".")]
-        jobs.append((config, name, rows))
+        jobs.append((config, name, rows, names if crossings is ALL else crossings))
     for entry in missing:
         print(f"crossings: skipped {entry}", flush=True)
-    unknown = set(chosen) - {name for _, name, _ in jobs}
+    unknown = set(chosen) - {name for _, name, _, _ in jobs}
     if unknown:
         print(f"crossings: no bench named {', '.join(sorted(unknown))}", file=sys.stderr)
         return 2
 
     # run every bench at every crossing, two at a time
     # Named benches rerun alone, and the tables of the others are collected as they stand.
-    runs = [(config, name, corner) for config, name, _ in jobs for corner in names
+    runs = [(config, name, corner) for config, name, _, crossings in jobs for corner in crossings
             if not chosen or name in chosen]
     for _, name, _ in runs:
         os.makedirs(os.path.join(OUT, name), exist_ok=True)
@@ -180,8 +187,8 @@ def main(argv):
     # collect the tables
     lines = []
     misses = []
-    for _, name, rows in jobs:
-        part, missed = results(name, rows, names)
+    for _, name, rows, crossings in jobs:
+        part, missed = results(name, rows, names, crossings)
         lines += part
         misses += missed
 

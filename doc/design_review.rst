@@ -4,6 +4,8 @@ Design review
 The plan of tetcap was reviewed before design work by reviewers who had no part in it. A
 second reading of the plan followed with five more cases. The first cut was then reviewed
 from its netlists, benches and CI run, and the plan for the drawn core was read once more.
+The signed-off meter was reviewed last, from CI runs on 8 and 2 cores, ngspice's own
+accounting of the longest decks and cases that the project does not contain.
 The tables keep each fault found, its fix and the test or run in this project that covers
 it. Every bench named here runs in ``signoff run signoff/tetcap.toml`` at the five corners
 unless the row says otherwise.
@@ -221,8 +223,10 @@ Review of the plan for the drawn core
        simulation once the core is drawn, and model and transistors would move together.
      - Faults check fails
      - The fault goes into the switches, which stay schematic: one column switch has its
-       body on MN. It is caught through the model's own full-range row.
-     - tests/faults/column_switch_body.patch, caught by the model bench (row model_inl).
+       body on MN. It is caught through the model's own full-range row. Once the switches
+       were drawn (finding 18) that patch reached no simulation either, and the fault moved
+       to the word-line driver, which stays schematic.
+     - tests/faults/wldrv_inverted.patch, caught by the model bench (row model_agreement).
    * - 16
      - The crossings crossed only supply and temperature, while the specification also asks
        for fast and hot at low supply and passives against transistors, and the sense
@@ -231,3 +235,56 @@ Review of the plan for the drawn core
      - Corners of their own for the flipped passives in a configuration outside signoff/,
        and the checkerboard bench among the crossings.
      - ``make crossings``, results in doc/crossings.md.
+
+Review of the signed-off meter
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The documents put 198 s of a measure run in subcircuit expansion and parsing. With
+       signoff's own ngspice settings ``rusage all`` shows about 15 s, and most of the
+       rest of the time before the transient is the operating point, which falls back to
+       dynamic gmin stepping (about 1,200 iterations). The earlier figure came from runs
+       without those settings.
+     - False figure, CPU budget missed
+     - ``.option klu`` in every transient deck, each compared once at tt with and without
+       it (design notes, Benches). Three attempts at an operating point without gmin
+       stepping are recorded there. None is kept.
+     - The CI run's table of CPU time by bench with its solver, in the README.
+   * - 18
+     - Only the core was drawn. The switches, the detector and the sense amplifier sit on
+       MN or on the critical column, and their wiring was not in any simulation.
+     - Accuracy judged on estimates
+     - The three blocks are drawn by Magic scripts from the kit's generators, each with
+       its own configuration of kind analog, and every bench of the whole circuit
+       simulates all four drawn blocks extracted.
+     - signoff/switches.toml (row plate_coupling), signoff/detector.toml (row
+       az_pedestal), signoff/sense.toml (row sense_resolution), each with a layout
+       fault, and every row of signoff/tetcap.toml.
+   * - 19
+     - The whole-circuit benches were not run at the crossings, and the linearity bench
+       misses the stretch row at ff, 85 C and 1.62 V.
+     - Stretch row missed at a crossing
+     - ``make crossings`` runs the linearity bench at fast-hot-low-supply and
+       slow-cold-high-supply.
+     - doc/crossings.md.
+   * - 20
+     - The bias draws 1.4 to 2.0 uA while MEAS is low, in every sleep mode of the host.
+     - Standby current
+     - Planned, not built: a power-down pin that turns the whole bias off, with a longer
+       wake.
+     - None yet. A standby-current row comes with the mode.
+   * - 21
+     - Code 63 still means short or over range.
+     - Ambiguous fail class
+     - Planned, not built: auto-range, which measures again with 32 units before it
+       reports 63 and flags a short only when that finds no trip either.
+     - None yet. The logic bench gets the cases with the mode.

@@ -30,7 +30,7 @@ NOISE_TERMS = {
     "ktc_step": "kT/C on MN",
 }
 
-EXTRACTED = "transistors, extracted core"
+DRAWN = ("core", "switches", "detector", "sense")
 SCHEMATIC = "transistors, schematic"
 SOURCES = {"model": "model", "logic": "RTL with the model", "flow": "routed logic"}
 
@@ -129,13 +129,17 @@ def corner_of(where):
 
 
 def netlist_of(run, bench):
-    """Whether a bench of the run simulated the extracted core or only schematics."""
+    """The drawn blocks that a bench of the run simulated from their extracted netlists."""
+    extracted = [block for block in DRAWN if (run / "netlists" / f"{block}.spice").is_file()]
     decks = sorted((run / "spec" / bench).glob("*/cells.spice"))
-    if not decks:
-        return EXTRACTED
-    if not re.search(r"^\.subckt\s+core\s", decks[0].read_text(errors="replace"), re.I | re.M):
+    if decks:
+        text = decks[0].read_text(errors="replace")
+        extracted = [block for block in extracted
+                     if re.search(rf"^\.subckt\s+{block}\s", text, re.I | re.M)]
+    if not extracted:
         return SCHEMATIC
-    return EXTRACTED if (run / "netlists" / "core.spice").is_file() else SCHEMATIC
+    names = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
+    return f"transistors, extracted {names}"
 
 
 def source_of(run, row):

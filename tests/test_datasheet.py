@@ -107,6 +107,9 @@ def fake_run(folder):
         fraction = GAIN * cap + 0.4 + (0.1 if row == 4 else 0.0)
         lines += [f"cap_ff_r{row} = {cap}", f"code_frac_r{row} = {fraction:.4f}", f"code_r{row} = {int(fraction)}"]
     write(spec / "linearity" / "tt" / "run.log", "\n".join(lines) + "\n")
+    write(spec / "linearity" / "tt" / "cells.spice", ".subckt core mn\n.ends\n.subckt switches mn\n.ends\n")
+    write(folder / "netlists" / "core.spice", "* extracted\n")
+    write(folder / "netlists" / "switches.spice", "* extracted\n")
 
     # Model sweep
     sweep = []
@@ -144,7 +147,7 @@ def test_fake_run_gives_every_plot_and_the_table(tmp_path, capsys):
         path = out / f"{name}.png"
         assert path.is_file() and 0 < path.stat().st_size < 80_000, name
     table = capsys.readouterr().out
-    assert "| inl | tt | 0.1044 | step | at most 1 | 0.8956 | transistors, extracted core |" in table
+    assert "| inl | tt | 0.1044 | step | at most 1 | 0.8956 | transistors, extracted core and switches |" in table
     assert "| code_sigma | tt, sigma of 5 samples | 0.45 | step | at most 1 | 0.55 |" in table
     assert "| autozero_stability | tt | 80.4 | deg | at least 60 | 20.4 |" in table
     assert "| main_typical | tt | not run | code | 21 to 29 | |" in table
@@ -216,3 +219,16 @@ def test_garbled_waveform_fails(tmp_path, capsys):
     wave.write_text("\n".join(lines) + "\n")
     assert datasheet.main([str(run), "--out", str(tmp_path / "doc")]) == 1
     assert "garbled waveform line" in capsys.readouterr().err
+
+
+def test_netlist_names_the_extracted_blocks_of_each_bench(tmp_path):
+    print("datasheet: each bench names the drawn blocks it simulated extracted")
+    run = tmp_path / "run"
+    write(run / "netlists" / "core.spice", "* extracted\n")
+    write(run / "netlists" / "sense.spice", "* extracted\n")
+    write(run / "netlists" / "switches.schematic.spice", "* schematic\n")
+    write(run / "spec" / "whole" / "tt" / "cells.spice", ".subckt sense bl\n.ends\n.subckt core mn\n.ends\n"
+                                                       ".subckt switches mn\n.ends\n")
+    write(run / "spec" / "plate" / "tt" / "cells.spice", ".subckt switches mn\n.ends\n")
+    assert datasheet.netlist_of(run, "whole") == "transistors, extracted core and sense"
+    assert datasheet.netlist_of(run, "plate") == "transistors, schematic"

@@ -1,4 +1,5 @@
 * Detector trip, pedestal and MN capacitance
+.option klu
 
 * The sequence follows one measurement: the current is steered into MN with auto-zero
 * closed, auto-zero opens, and half a cycle later an ideal test capacitor steps MN up by the

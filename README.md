@@ -155,7 +155,7 @@ sign the design off, and only its last line SIGNOFF PASS means signed off.
 
 ```
 python3 -m pip install pytest matplotlib   # set up the Python packages
-make test                                  # build, the Python tests, then signoff run on both configurations
+make test                                  # build, the Python tests, then signoff run on every configuration
 ```
 
 `make measure` runs one 30 fF measurement at tt and prints the code.
@@ -163,10 +163,11 @@ make test                                  # build, the Python tests, then signo
 | Target | What it does |
 |---|---|
 | `make logic` | synthesizes the logic and writes its SPICE view and the benches' wake time |
-| `make layout` | draws the core in Magic into build/layout |
+| `make layout` | draws the core, switches, detector and sense amplifier in Magic into build/layout |
+| `make layout-switches` | draws one block (core, switches, detector or sense) |
 | `make sim BENCH=wake CORNER=ss` | runs one bench at one corner |
-| `make crossings` | runs the block benches at the corner crossings, about 18 minutes, and rewrites doc/crossings.md |
-| `make doc/core_layout.png` | renders the layout picture with KLayout's Python module (`$PYTHON_EXE`) |
+| `make crossings` | runs the block benches and the linearity bench at the corner crossings and rewrites doc/crossings.md |
+| `make doc/core_layout.png` | renders a block's layout picture (core, switches, detector, sense) with KLayout's Python module (`$PYTHON_EXE`) |
 | `make flow` | routes the logic with the kit's OpenROAD flow into build/flow and prints its figures |
 | `make parameters` | runs the model bench at every corner and rewrites model/parameters/CORNER.txt |
 | `make bitmap CASE=typical CORNER=tt` | builds the bitmap of a capacitance map on the model into build/bitmap |
@@ -248,15 +249,20 @@ Code 63 cannot tell a short from a cell above the range (full scale about 72 fF 
 
 ## Sign-off
 
-`signoff run signoff/tetcap.toml` holds every figure of the whole circuit to the
-specification at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt,
-with the model, logic and flow benches and three planted faults (the plate switch's body,
-one column switch's body on MN, and `found` not cleared on a new measurement).
-`signoff run signoff/core.toml` checks the drawn core: DRC, LVS, the core bench on its
-extracted netlist at the same corners and a planted layout fault. The last line of each is
-the verdict. Only SIGNOFF PASS is signed off. In the CI run above both end SIGNOFF PASS,
-with every planted fault caught. signoff/pending lists what is still open: the CPU budget
-and the measure bench's run time.
+`signoff` is the project's sign-off tool, and only the last line SIGNOFF PASS of a run means
+signed off. `make signoff` runs `signoff run` on every configuration of signoff/.
+
+| Configuration | What it judges |
+|---|---|
+| signoff/tetcap.toml | every figure of the whole circuit at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt, with the model, logic and flow benches, and three planted faults: the bias loop's Miller capacitor past its zero resistor (row bias_loop_stability), an inverting word-line driver (row model_agreement) and `found` not cleared on a new measurement (row logic_bench) |
+| signoff/core.toml | the drawn core: DRC, LVS, the core bench on its extracted netlist, a layout fault |
+| signoff/switches.toml | the drawn switches: DRC, LVS, plate_coupling, a plate nMOS drawn without its deep n-well |
+| signoff/detector.toml | the drawn detector with the drawn core: DRC, LVS, az_pedestal, an AZ dummy drawn at full length |
+| signoff/sense.toml | the drawn sense amplifier: DRC, LVS, sense_resolution, a reference input drawn at L 0.15 |
+
+Every bench of signoff/tetcap.toml simulates the four drawn blocks from their extracted
+netlists (Magic, capacitance only). signoff/pending lists what is still open, and CI prints
+it.
 
 ## Run time
 
@@ -310,7 +316,7 @@ are listed in signoff/pending with the attempts made.
 | benches/ | ngspice testbenches, one a measurement, their include files, the model's block decks, and the model, logic and reset testbenches |
 | tetcap/ | Python measurement scripts: transfer figures, the model and logic benches, block characterization, flow report, bitmap builder |
 | tests/ | pytest tests, test cases and planted faults |
-| layout/ | the Magic script of the drawn core and its picture script |
+| layout/ | the Magic scripts of the drawn core, switches, detector and sense amplifier, and the picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings, outside CI |
-| doc/ | datasheet, design review, design notes, corner crossings, the layout picture and the datasheet's plots |
+| doc/ | datasheet, design review, design notes, corner crossings, the layout pictures and the datasheet's plots |

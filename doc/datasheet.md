@@ -102,13 +102,14 @@ the reading, from 15 to 50 fF.
 
 ## Results
 
-Every figure below says what was simulated. "Transistors, extracted core" means that
-ngspice ran the bench on transistors with the drawn core (the reference device and the
-current array) from its extracted netlist and every other block from its schematic, with
-estimated wire loads. The benches of the whole circuit and the block benches that contain
-the core (azloop, biasloop, startup, noise) run this way. "Transistors, schematic" marks a
-bench without the core (plateswitch). "Model" means the real-number SystemVerilog model, with parameters taken from
-block simulations at the same corner. The margin is the distance to the limit in the
+Every figure below says what was simulated. "Transistors, extracted core, switches,
+detector and sense" means that ngspice ran the bench on transistors with those four drawn
+blocks from their netlists extracted by Magic (capacitance only) and every other block
+(bias, word-line drivers, array and cells) from its schematic, the array with estimated
+wire loads. Every bench of the whole circuit runs this way, and a block bench names the
+drawn blocks that it contains (plateswitch holds the switches, startup the core, and
+azloop, biasloop and noise the core and detector). "Model" means the real-number
+SystemVerilog model, with parameters taken from block simulations at the same corner. The margin is the distance to the limit in the
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 

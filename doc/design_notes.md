@@ -179,12 +179,11 @@ to 4.2 us, before the last 0.2 us was cut) and 11.7 minutes in the CI run, again
 minutes. Three attempts were made. Starting the logic awake from set
 flip-flop states (first cut) left 9.1 minutes. Starting at 110 ns, stopping 0.1 us after
 DONE and a 6-bit wake counter saved about 7%. A 10 ns step cap lost DONE, and a 5 ns cap
-moved idd_ua by 14%, so the measure bench keeps 2 ns. ngspice's own accounting shows why
-little is left: of 421 s, 157 s is subcircuit and parameter expansion and 41 s is parsing.
-The kit's device models expand every transistor into about 200 lines, and the expansion
-time grows with the square of the device count (1.8 s for 400 devices, 24 s for 1,600).
-The gate-level logic is 2,500 of the deck's 3,300 transistors, so meeting 5 minutes needs
-about half the logic's transistors or a faster expansion in the simulator.
+moved idd_ua by 14%, so the measure bench keeps 2 ns. An accounting of that run put
+157 s of 421 s in subcircuit expansion and 41 s in parsing, but it was made by running the
+deck in ngspice without signoff's own settings (its .spiceinit sets ng_nomodcheck and the
+hsa compatibility mode). With those settings the same deck expands in about 11 s and
+parses in under 4 s, and the time goes into the operating point (see CI cost below).
 
 **CI over its CPU budget.** The first cut's CI spent 258 CPU-minutes of bench runs. Three
 attempts brought it to 187.4 in the CI run of c4ac361, against 150. The bias now needs no
@@ -198,14 +197,9 @@ amplifier's reference from 0.45 V to 0.90 V, so it was not kept. The measure ben
 63.5 CPU-minutes of the 187.4, and every run slows by up to 2 times with 8 runs at once.
 The CI run of ecf5469, with the model bench, its fault, and the logic and flow benches,
 spent 253.4 CPU-minutes, of which the new benches took 38.7. The CI run of 2c483c8, with the
-same decks, spent 201.7, of which the new benches took 32.7. ngspice's accounting of a test deck of kit inverters shows where the
-parse time goes: 400 transistors load in 3.9 s, 800 in 14.7 s and 1,600 in 61.8 s, nearly
-all of it in subcircuit and parameter expansion. Each of the kit's transistor subcircuits
-carries 48 binned model cards, which are copied for every instance. An RTL bench holds about
-1,200 transistors, of which 420 are the 70 kit buffers behind d_cosim and 200 the unit
-replicas of the bias, and one code30 deck spends 14.7 s alone in expansion and parsing
-before its first time point, about a fifth of its run. Meeting the budget would need fewer transistors in every deck or a simulator that
-expands faster, and neither was tried here.
+same decks, spent 201.7, of which the new benches took 32.7. A test deck of kit inverters seemed to show
+an expansion time growing with the square of the transistor count, but it too ran without
+signoff's settings, and the figure was wrong (see CI cost below).
 
 ## Model
 
@@ -292,3 +286,61 @@ pad is wider.
 higher than the schematic (code_frac 26.40 against 26.01). The isum wiring (67 fF) follows
 MN through the steering switch, and the reference's finger split moves the trip voltage by
 2.8 mV. The shift is a fixed offset, which the two-point calibration removes.
+
+## Switches layout
+
+**Ground switch fed through the substrate.** LVS found a ground switch whose source reached
+vss only through the substrate, because the middle tap strip and MN's guard strip were not
+joined to the ring in metal. Both strips now run on to the tap column.
+
+**Metal2 spacing at the column wires.** Via pads of 0.32 um on the column-select and
+bit-line wires sat 0.135 um from the next wire (128 errors). The pads are now 0.26 um.
+
+**MIM spacing at MN's via stack.** The metal3 pad of MN's stack sat 0.97 um from the MIM's
+edge, under the 1.34 um of capm.11. The stack moved out, and the metal3 cover over the MN
+bus starts later.
+
+**Rail labels on contacts.** Labels placed on tap strips landed on viali. The vdd and vss
+labels now sit on plain metal1 and metal2.
+
+## Detector layout
+
+**Contacts at the ring corners.** Trimming the horizontal tap contacts at both ends gave 56
+Magic errors (licon and mcon). The rings now use the core's contact extents.
+
+**No room for a dummy of the wrong size.** At a 1.1 um pitch a full-length AZ dummy broke
+diffusion spacing, so that slip would have failed the build rather than LVS. The pitch is
+1.25 um, which makes the MN stub 0.15 um longer.
+
+**Rail labels on contacts.** As in the switches, the vss and vdd labels moved onto viali.
+They now sit on the source wires.
+
+**MN larger than planned.** The detector bench measures MN at 580 to 660 fF with the core
+and detector extracted and the switches as schematics, against the plan's 350 fF. The
+extra charge of a cell still lands on MN, so the transfer does not change, but the step at
+MN is about 1.7 mV instead of 2.9 mV, which the detector's gain must resolve.
+
+## Sense amplifier layout
+
+**Resistors extracted as generic poly.** Magic wrote no high-po implant into the GDS of a
+resistor subcell, so both divider resistors extracted as res_generic_po. The generated
+resistors are now flattened into the top cell.
+
+**Bit line coupled to the latch.** The first track order put the p track beside bl, 2.3 fF
+of coupling, and the resolution read 88 mV extracted against 38 mV on the schematic at tt.
+bl now runs between vref and vplate, p, q and tail run under the pMOS row, and the drivers
+and input pair sit next to the precharge switch. The resolution is 37 mV at tt.
+
+**Slow decision at ss.** At ss, 1.62 V and -40 C one latch output reached only 0.77 V 9 ns
+after SAE, because the stacked pMOS latch loses drive to body effect. The bench holds SAE
+for 60 ns, as the checkerboard bench does with 65 ns. A shorter sense time in normal mode
+would need a faster latch.
+
+**Offset from the tail step.** The tail's step at SAE couples through the input device's
+gate-source capacitance onto the bit line (about 15 fF) while VREF has 100 fF, which gives
+a systematic offset toward reading 1 of about 38 mV at tt, 46.5 mV at ff against the row's
+50 mV. Matching the reference side's capacitance to the bit line's, or holding the tail
+near VDD during reset, would reduce it. Neither was tried.
+
+**Precharge release.** PRE's falling edge moves the bit line by about -60 mV at tt before
+sensing. The resolution is measured after it, but it uses up read margin.
