@@ -42,7 +42,8 @@ as extracted, the other blocks as schematics). CI does not run them.
 ## Running
 
 Run `make crossings` from the project's root. It runs two simulations at a time and took
-17 to 18 minutes on this machine, most of it in the checkerboard runs.
+45 minutes on this machine beside a CI run, most of it in the checkerboard and linearity
+runs.
 crossings/crossings.toml includes the sign-off configuration and adds the crossings as
 corners of their own, because `signoff sim --at` can set the supply, the temperature and
 VPLATE but not the resistor and capacitor corner. crossings/core.toml does the same for the

@@ -226,7 +226,9 @@ Review of the plan for the drawn core
        body on MN. It is caught through the model's own full-range row. Once the switches
        were drawn (finding 18) that patch reached no simulation either, and the fault moved
        to the word-line driver, which stays schematic.
-     - tests/faults/wldrv_inverted.patch, caught by the model bench (row model_agreement).
+     - tests/faults/wldrv_inverted.patch, aimed at the model bench (row model_agreement).
+       Not counted as caught yet, because the bench gives no figure when the transistors
+       find no trip; listed in signoff/pending.
    * - 16
      - The crossings crossed only supply and temperature, while the specification also asks
        for fast and hot at low supply and passives against transistors, and the sense

@@ -84,47 +84,51 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit 2c483c8 on this machine (`.ci/run` in a
-fresh clone, `signoff run` on signoff/tetcap.toml and signoff/core.toml). Every bench that
-instantiates the core simulates it from its extracted netlist (Magic, capacitance only) and
-the other blocks from their schematics, with estimated wire loads. That covers the whole
-circuit and the block benches azloop, biasloop, startup and noise. plateswitch simulates
-the switches alone as a schematic. The measure bench runs the gate-level logic on
-transistors, and every other bench of the whole circuit runs the RTL in d_cosim behind kit
-buffer cells. The model rows come from the real-number model with parameters from block
-simulations at the same corner, the logic rows from the RTL around the model at tt, and the
-flow rows from the routed logic. The margin is the distance to the limit at the worst
-corner, in the row's unit. signoff's own table labels every row of signoff/tetcap.toml "on
-the schematic", because some blocks of each bench stay schematics.
+The figures below come from the CI run of commit 0592fd3 on this machine, made as a
+2-core machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with an empty
+HOME), with `signoff run` on every configuration of signoff/. Every bench of the whole
+circuit simulates the four drawn blocks (core, switches, detector, sense amplifier) from
+their extracted netlists (Magic, capacitance only) and the bias, word-line drivers, array
+and cells from their schematics, the array with estimated wire loads. The block benches
+contain the drawn blocks named in the Netlist column. The measure bench runs the
+gate-level logic on transistors, and every other bench of the whole circuit runs the RTL
+in d_cosim behind kit buffer cells. The model rows come from the real-number model with
+parameters from block simulations at the same corner, the logic rows from the RTL around
+the model at tt, and the flow rows from the routed logic. The margin is the distance to
+the limit at the worst corner, in the row's unit. signoff's own table labels the rows of
+signoff/tetcap.toml "on the schematic", because some blocks of each bench stay schematics.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | extracted core | 26 | 33 | 20 | 27 | 26 | 3 at tt, 2 at ss |
-| INL, 10 to 50 fF, endpoint fit, step | at most 1 | extracted core | 0.103 | 0.062 | 0.070 | 0.144 | 0.084 | 0.856 at sf |
-| Calibrated error, share of the limit | at most 1 | extracted core | 0.30 | 0.32 | 0.42 | 0.38 | 0.19 | 0.58 at ff |
-| Calibrated error, fF (stretch) | at most 1 | extracted core | 0.60 | 0.74 | 0.85 | 0.77 | 0.38 | 0.15 at ff |
-| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | extracted core | 0.451 | | | | | 0.549 at tt |
-| Code of an open cell | at most 1 | extracted core | 0 | 0 | 0 | 0 | 0 | 1 |
-| Code of a 10 kOhm short | 63 | extracted core | 63 | 63 | 63 | 63 | 63 | 0 (63 is the top code) |
-| Checkerboard errors, bits | 0 | extracted core | 0 | 0 | 0 | 0 | 0 | 0 (read margin 283 mV at ss) |
-| Measurement time, us | at most 4 | extracted core | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 | 0.23 at ss |
-| Supply current while measuring, uA | at most 50 at tt | extracted core | 14.6 | 11.4 | 18.7 | 11.1 | 15.6 | 35.4 at tt |
-| Auto-zero phase margin, degrees | at least 60 | schematic | 80.4 | 80.7 | 80.5 | 81.3 | 79.6 | 19.6 at fs |
-| Bias loop phase margin, degrees | at least 60 | schematic | 70.5 | 73.5 | 66.3 | 71.7 | 70.7 | 6.3 at ff |
-| Bias settling after a 10 us supply ramp, us | at most 5 | schematic | 0.37 | 2.77 | 1.33 | 2.13 | 0.31 | 2.23 at ss |
-| Code noise at 30 fF, estimate from .noise, step | at most 0.3 (own row) | schematic | 0.152 | 0.168 | 0.131 | 0.178 | 0.132 | 0.122 at sf |
-| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 (own row) | extracted core | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 1 |
-| Plate switch resistance, ohm | at most 100 (own row) | schematic | 14.8 | 48.0 | 9.9 | 19.1 | 10.3 | 52 at ss |
-| Code change when started at the minimum wake time | at most 1 (own row) | extracted core | 0 | 0 | 0 | 0 | 0 | 1 |
-| Code of a 30 fF cell from the core's current (core bench) | 16 to 35 | extracted core alone | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 2.9 at ss |
-| Model against transistors at 30 fF, step | at most 1 | model and extracted core | 0.070 | 0.108 | 0.109 | 0.004 | 0.176 | 0.824 at fs |
-| Model INL, 10 to 50 fF in 0.5 fF steps, step | at most 1 (own row) | model | 0.204 | 0.183 | 0.210 | 0.333 | 0.128 | 0.667 at sf |
-| Model calibrated error, share of the limit | at most 1 (own row) | model | 0.40 | 0.46 | 0.50 | 0.48 | 0.29 | 0.50 at ff |
+| Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | all four drawn blocks | 26 | 34 | 21 | 27 | 27 | 3 at tt, 1 at ss |
+| INL, 10 to 50 fF, endpoint fit, step | at most 1 | all four drawn blocks | 0.063 | 0.060 | 0.126 | 0.172 | 0.118 | 0.828 at sf |
+| Calibrated error, share of the limit | at most 1 | all four drawn blocks | 0.38 | 0.30 | 0.24 | 0.30 | 0.38 | 0.62 at tt |
+| Calibrated error, fF (stretch) | at most 1 | all four drawn blocks | 0.77 | 0.61 | 0.48 | 0.60 | 0.77 | 0.23 at tt |
+| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | all four drawn blocks | 0.356 | | | | | 0.644 at tt |
+| Code of an open cell | at most 1 | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 1 |
+| Code of a 10 kOhm short | 63 | all four drawn blocks | 63 | 63 | 63 | 63 | 63 | 0 (63 is the top code) |
+| Checkerboard errors, bits | 0 | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 0 (read margin 212 mV at ss) |
+| Measurement time, us | at most 4 | all four drawn blocks | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 | 0.23 at ss |
+| Supply current while measuring, uA | at most 50 at tt | all four drawn blocks | 14.8 | | | | | 35.2 at tt |
+| Auto-zero phase margin, degrees | at least 60 | core, detector | 80.8 | 81.0 | 80.9 | 81.7 | 80.0 | 20.0 at fs |
+| Bias loop phase margin, degrees | at least 60 | core, detector | 70.5 | 73.5 | 66.3 | 71.7 | 70.7 | 6.3 at ff |
+| Bias settling after a 10 us supply ramp, us | at most 5 | core | 0.37 | 2.77 | 1.33 | 2.13 | 0.31 | 2.23 at ss |
+| Code noise at 30 fF, estimate from .noise, step | at most 0.3 (own row) | core, detector | 0.156 | 0.172 | 0.134 | 0.183 | 0.135 | 0.117 at sf |
+| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 (own row) | all four drawn blocks | 0.00 | 0.00 | 0.00 | 0.52 | 0.50 | 0.48 at sf |
+| Plate switch resistance, ohm | at most 100 (own row) | switches (capacitance only) | 16.0 | 55.2 | 11.7 | 21.8 | 11.0 | 44.8 at ss |
+| Code change when started at the minimum wake time | at most 1 (own row) | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 1 |
+| Model against transistors at 30 fF, step | at most 1 | model and all four drawn blocks | 0.095 | 0.126 | 0.138 | 0.003 | 0.190 | 0.810 at fs |
+| Model INL, 10 to 50 fF in 0.5 fF steps, step | at most 1 (own row) | model | 0.218 | 0.198 | 0.217 | 0.360 | 0.122 | 0.640 at sf |
+| Model calibrated error, share of the limit | at most 1 (own row) | model | 0.44 | 0.47 | 0.43 | 0.43 | 0.46 | 0.53 at ss |
 | Failed checks of the logic bench (9,334 checks) | 0 | RTL and model | 0 | | | | | 0 |
 | Unknown outputs after reset, Icarus | 0 | RTL | 0 | | | | | 0 |
 | Routing violations | 0 | routed logic | 0 | | | | | 0 |
 | Setup slack, slow and fast corners, ns | at least 0 | routed logic | 13.14 slow, 14.49 fast | | | | | 13.14 |
 | Hold slack, slow and fast corners, ns | at least 0 | routed logic | 0.329 slow, 0.135 fast | | | | | 0.135 |
+| Code of a 30 fF cell from the core's current (core.toml) | 16 to 35 | core alone | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 2.9 at ss |
+| Plate step's charge into a held MN, step (switches.toml) | at most 0.25 (own row) | switches alone | 0.015 | 0.017 | 0.014 | 0.016 | 0.016 | 0.233 at ss |
+| Charge left on MN when AZ opens, step (detector.toml) | at most 0.25 (own row) | detector and core | 0.130 | 0.159 | 0.087 | 0.125 | 0.139 | 0.091 at ss |
+| Smallest bit-line difference read right, mV (sense.toml) | at most 50 (own row) | sense alone | 37.1 | 27.1 | 46.5 | 34.6 | 38.6 | 3.5 at ff |
 
 The supply current is judged at tt only, and the other corners are printed. The code noise
 is an estimate from small-signal .noise analyses at the operating points of the measurement,
@@ -136,14 +140,16 @@ equal to 4kTR).
 
 The benches print more figures than the rows judge. The true capacitance of the 30 fF cell,
 from a kit capacitor in the same run, is 30.0 fF at tt, sf and fs, 35.1 fF at ss and 25.4 fF
-at ff. The unit current is 0.90 nA at tt (0.74 to 1.08 nA over corners, startup bench), and
-the bias draws 1.4 to 2.0 uA while MEAS is low. The highest MN voltage after the plate step
-is 0.63 V (fs). The code of the first measurement after MEAS and the settled code differ by
-at most 0.21 step of code_frac (ff). The drawn core measures 55.0 x 49.7 um, with DRC clean
-in KLayout and Magic and LVS matched (signoff/core.toml ends SIGNOFF PASS).
+at ff (wake bench). The unit current is 0.90 nA at tt (0.74 to 1.08 nA over corners, startup
+bench). The highest MN voltage after the plate step is 0.63 V (fs), and the checkerboard's
+read margin is 212 mV at its worst (ss). The drawn blocks measure 55.0 x 49.7 um (core),
+84.4 x 28.1 um (switches), 18.3 x 25.8 um (detector) and 70.0 x 46.8 um (sense
+amplifier), each with DRC clean in KLayout and Magic and LVS matched.
 
 `make crossings` runs each block's shortest bench at five crossings of the specification's
-ranges outside CI. Every row holds there (doc/crossings.md).
+ranges, and the linearity bench at two of them, outside CI. Every row holds there
+(doc/crossings.md). At ff, 85 C and 1.62 V the linearity bench gives an INL of 0.33 step and
+a calibrated error of 0.48 fF.
 
 ## Use
 
@@ -254,7 +260,7 @@ signed off. `make signoff` runs `signoff run` on every configuration of signoff/
 
 | Configuration | What it judges |
 |---|---|
-| signoff/tetcap.toml | every figure of the whole circuit at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt, with the model, logic and flow benches, and three planted faults: the bias loop's Miller capacitor past its zero resistor (row bias_loop_stability), an inverting word-line driver (row model_agreement) and `found` not cleared on a new measurement (row logic_bench) |
+| signoff/tetcap.toml | every figure of the whole circuit at five corners (tt, ss, ff, sf, fs) and a 30-sample mismatch run at tt, with the model, logic and flow benches, and three planted faults: the bias loop's Miller capacitor past its zero resistor (row bias_loop_stability), an inverting word-line driver (row model_agreement, listed in signoff/pending as not counted as caught) and `found` not cleared on a new measurement (row logic_bench) |
 | signoff/core.toml | the drawn core: DRC, LVS, the core bench on its extracted netlist, a layout fault |
 | signoff/switches.toml | the drawn switches: DRC, LVS, plate_coupling, a plate nMOS drawn without its deep n-well |
 | signoff/detector.toml | the drawn detector with the drawn core: DRC, LVS, az_pedestal, an AZ dummy drawn at full length |
@@ -262,47 +268,66 @@ signed off. `make signoff` runs `signoff run` on every configuration of signoff/
 
 Every bench of signoff/tetcap.toml simulates the four drawn blocks from their extracted
 netlists (Magic, capacitance only). signoff/pending lists what is still open, and CI prints
-it.
+it. In the CI run of 0592fd3 the four block configurations ended SIGNOFF PASS and
+signoff/tetcap.toml ended SIGNOFF FAIL on its faults check alone: every row was met, the
+bias and logic faults were caught, and the inverting word-line driver was not counted as
+caught. With it, the transistors find no trip in the count, the model bench exits with an
+error instead of a figure, and signoff counts only a row that goes from a value that passes
+to one that fails. That miss is now listed in signoff/pending.
 
 ## Run time
 
-The CI run took 1931 s of wall time on this machine's 8 cores, from `make clean` to the last
-verdict. Each bench run is one ngspice thread (the flow also runs on one thread), and its
-time below is the wall time of that run (its log's time less its deck's) in the CI run, with
-all 8 cores busy.
+The CI run of 0592fd3 was made as a 2-core machine would run it, `taskset -c 0,1 bash
+.ci/run` in a fresh clone with an empty HOME. It took 7169 s of wall time from `make clean`
+to the last verdict, against the 7200 s that a CI run may take. Each bench run is one
+ngspice thread (the flow also runs on one thread), and its time below is the wall time of
+that run (its log's time less its deck's) in that CI run, with both cores busy.
 
-| Bench | Runs | Time of one run, min | CPU-minutes |
-|---|---|---|---|
-| measure (gate-level logic) | 5 corners | 9.0 to 13.4 | 54.4 |
-| code30 | 30 mismatch samples at tt | 0.9 to 1.4 | 33.2 |
-| linearity | 5 corners | 5.6 to 6.6 | 31.0 |
-| checkerboard | 5 corners | 3.8 to 4.6 | 20.8 |
-| defects | 5 corners | 3.4 to 3.8 | 17.7 |
-| model | 5 corners | 2.8 to 3.1 | 14.9 |
-| model fault (column switch body) | 5 corners | 2.4 to 2.7 | 12.7 |
-| wake | 5 corners | 1.2 to 1.5 | 6.7 |
-| noise | 5 corners | 0.5 to 0.7 | 3.0 |
-| flow | 1 | 2.0 | 2.0 |
-| logic | 1 | 1.7 | 1.7 |
-| logic fault (`found` not cleared) | 1 | 1.4 | 1.4 |
-| biasloop, startup, azloop, plateswitch | 5 corners each | under 0.3 | 1.9 |
-| core (signoff/core.toml) | 5 corners | under 0.1 | 0.3 |
-| plate_switch fault | 5 corners | under 0.1 | 0.0 |
-| Sum | | | 201.7 |
+| Bench | Solver | Runs | Time of one run, min | CPU-minutes |
+|---|---|---|---|---|
+| measure | KLU | 5 | 6.8 to 11.1 | 43.0 |
+| code30 | KLU | 30 | 1.1 to 1.7 | 40.7 |
+| linearity | KLU | 5 | 6.7 to 8.5 | 38.3 |
+| checkerboard | KLU | 5 | 4.5 to 5.4 | 25.4 |
+| model, fault wldrv_inverted | KLU (detector deck), default (current deck) | 5 | 2.2 to 6.2 | 21.6 |
+| defects | KLU | 5 | 3.3 to 4.4 | 20.2 |
+| model | KLU (detector deck), default (current deck) | 5 | 3.3 to 4.1 | 17.9 |
+| wake | KLU | 5 | 1.3 to 1.4 | 6.7 |
+| noise | default (.noise) | 5 | 0.5 to 0.8 | 3.7 |
+| flow | none | 1 | 2.7 to 2.7 | 2.7 |
+| detector (detector.toml) | KLU | 5 | 0.4 to 0.6 | 2.6 |
+| switches (switches.toml) | KLU | 5 | 0.3 to 0.5 | 1.9 |
+| logic | none (Icarus) | 1 | 1.7 to 1.7 | 1.7 |
+| biasloop, fault bias_miller_zero_missing | default (.ac) | 5 | 0.1 to 0.5 | 1.5 |
+| logic, fault found_not_cleared | none (Icarus) | 1 | 1.4 to 1.4 | 1.4 |
+| sense (sense.toml) | KLU | 5 | 0.2 to 0.3 | 1.4 |
+| biasloop | default (.ac) | 5 | 0.1 to 0.4 | 1.2 |
+| startup | default (KLU fails at ss) | 5 | 0.2 to 0.2 | 0.9 |
+| core (core.toml) | KLU | 5 | 0.1 to 0.2 | 0.7 |
+| azloop | default (.ac) | 5 | 0.1 to 0.3 | 0.7 |
+| plateswitch | default (op) | 5 | 0.0 to 0.0 | 0.0 |
+| Sum | | | | 234.2 |
 
 The budget is 150 CPU-minutes for all bench runs of one CI run, with no run over 8 minutes
-and one measure run at most 5 minutes. It is not met. The sum is 201.7 and the longest run
-is 13.4 minutes (measure). The model bench, its fault and the logic and flow benches take
-32.7 CPU-minutes of it. The CI run of ecf5469, with the same decks but for a time-out in
-the model testbench, took 253.4 CPU-minutes and 2374 s, so the sum moves by a quarter from
-one run to the next on this machine. One measure run at tt takes 7.0 minutes alone, of
-which 3.3 minutes is ngspice's subcircuit expansion and parsing. That part grows with the
-square of the transistor count, because each of the kit's transistor subcircuits carries 48
-binned model cards that ngspice copies for every instance, and the gate-level logic is
-2,500 of the measure deck's 3,300 transistors. A machine with 2 cores needs about 100
-minutes for these bench runs at the speed of this run, which leaves little of the 120
-minutes of a CI run for the builds and tests, and no CI run was made on one. Both misses
-are listed in signoff/pending with the attempts made.
+and one measure run at tt alone at most 5 minutes. It is not met. The sum is 234.2, the
+longest run is 11.1 minutes (measure at fs), and one measure run at tt alone takes 6.5
+minutes with KLU. Both misses are listed in signoff/pending.
+
+ngspice's `rusage all` after the measure deck's run at tt, with the four drawn blocks
+extracted and one other run on the machine, splits it as follows.
+
+| Part | Default solver | KLU |
+|---|---|---|
+| Subcircuit and parameter expansion, s | 7.7 | 7.7 |
+| Netlist parsing, s | 3.0 | 3.0 |
+| Operating point, s (Newton iterations, dynamic gmin stepping) | 279 (893) | 84 (1,052) |
+| Transient, s | 549 | 299 |
+| Whole run, CPU s | 837 | 392 |
+
+Expansion and parsing are a small part. The operating point falls back to gmin stepping,
+and the attempts to start it closer are in doc/design_notes.md (Benches, CI cost). KLU
+leaves the figures as they were in every deck where it is used (same note), and the
+startup and noise benches keep the default solver.
 
 ## Files
 

@@ -113,73 +113,73 @@ SystemVerilog model, with parameters taken from block simulations at the same co
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 
-<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 2c483c8 -->
+<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 0592fd3 -->
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
-| main_typical | tt | 26 | code | 21 to 29 | 3 | transistors, extracted core |
-| main_corners | tt | 26 | code | 16 to 35 | 9 | transistors, extracted core |
-| main_corners | ss | 33 | code | 16 to 35 | 2 | transistors, extracted core |
-| main_corners | ff | 20 | code | 16 to 35 | 4 | transistors, extracted core |
-| main_corners | sf | 27 | code | 16 to 35 | 8 | transistors, extracted core |
-| main_corners | fs | 26 | code | 16 to 35 | 9 | transistors, extracted core |
-| inl | tt | 0.1028 | step | at most 1 | 0.8972 | transistors, extracted core |
-| inl | ss | 0.0617 | step | at most 1 | 0.9383 | transistors, extracted core |
-| inl | ff | 0.0698 | step | at most 1 | 0.9302 | transistors, extracted core |
-| inl | sf | 0.1444 | step | at most 1 | 0.8556 | transistors, extracted core |
-| inl | fs | 0.0841 | step | at most 1 | 0.9159 | transistors, extracted core |
-| calibrated_error | tt | 0.3 | of limit | at most 1 | 0.7 | transistors, extracted core |
-| calibrated_error | ss | 0.3239 | of limit | at most 1 | 0.6761 | transistors, extracted core |
-| calibrated_error | ff | 0.4231 | of limit | at most 1 | 0.5769 | transistors, extracted core |
-| calibrated_error | sf | 0.3846 | of limit | at most 1 | 0.6154 | transistors, extracted core |
-| calibrated_error | fs | 0.1923 | of limit | at most 1 | 0.8077 | transistors, extracted core |
-| calibrated_error_1ff | tt | 0.6 | fF | at most 1 (stretch) | 0.4 | transistors, extracted core |
-| calibrated_error_1ff | ss | 0.7412 | fF | at most 1 (stretch) | 0.2588 | transistors, extracted core |
-| calibrated_error_1ff | ff | 0.8462 | fF | at most 1 (stretch) | 0.1538 | transistors, extracted core |
-| calibrated_error_1ff | sf | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core |
-| calibrated_error_1ff | fs | 0.3846 | fF | at most 1 (stretch) | 0.6154 | transistors, extracted core |
-| code_sigma | tt, sigma of 30 samples | 0.451 | step | at most 1 | 0.549 | transistors, extracted core |
-| open_cell | tt | 0 | code | at most 1 | 1 | transistors, extracted core |
-| open_cell | ss | 0 | code | at most 1 | 1 | transistors, extracted core |
-| open_cell | ff | 0 | code | at most 1 | 1 | transistors, extracted core |
-| open_cell | sf | 0 | code | at most 1 | 1 | transistors, extracted core |
-| open_cell | fs | 0 | code | at most 1 | 1 | transistors, extracted core |
-| short_cell | tt | 63 | code | at least 63 | 0 | transistors, extracted core |
-| short_cell | ss | 63 | code | at least 63 | 0 | transistors, extracted core |
-| short_cell | ff | 63 | code | at least 63 | 0 | transistors, extracted core |
-| short_cell | sf | 63 | code | at least 63 | 0 | transistors, extracted core |
-| short_cell | fs | 63 | code | at least 63 | 0 | transistors, extracted core |
-| checkerboard | tt | 0 | bits | at most 0 | 0 | transistors, extracted core |
-| checkerboard | ss | 0 | bits | at most 0 | 0 | transistors, extracted core |
-| checkerboard | ff | 0 | bits | at most 0 | 0 | transistors, extracted core |
-| checkerboard | sf | 0 | bits | at most 0 | 0 | transistors, extracted core |
-| checkerboard | fs | 0 | bits | at most 0 | 0 | transistors, extracted core |
-| measure_time | tt | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core |
-| measure_time | ss | 3.765 | us | at most 4 | 0.2346 | transistors, extracted core |
-| measure_time | ff | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core |
-| measure_time | sf | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core |
-| measure_time | fs | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core |
-| supply_current | tt | 14.64 | uA | at most 50 | 35.36 | transistors, extracted core |
-| autozero_stability | tt | 80.44 | deg | at least 60 | 20.44 | transistors, extracted core |
-| autozero_stability | ss | 80.66 | deg | at least 60 | 20.66 | transistors, extracted core |
-| autozero_stability | ff | 80.46 | deg | at least 60 | 20.46 | transistors, extracted core |
-| autozero_stability | sf | 81.29 | deg | at least 60 | 21.29 | transistors, extracted core |
-| autozero_stability | fs | 79.55 | deg | at least 60 | 19.55 | transistors, extracted core |
-| bias_loop_stability | tt | 70.51 | deg | at least 60 | 10.51 | transistors, extracted core |
-| bias_loop_stability | ss | 73.47 | deg | at least 60 | 13.47 | transistors, extracted core |
-| bias_loop_stability | ff | 66.34 | deg | at least 60 | 6.341 | transistors, extracted core |
-| bias_loop_stability | sf | 71.67 | deg | at least 60 | 11.67 | transistors, extracted core |
-| bias_loop_stability | fs | 70.74 | deg | at least 60 | 10.74 | transistors, extracted core |
+| main_typical | tt | 26 | code | 21 to 29 | 3 | transistors, extracted core, switches, detector and sense |
+| main_corners | tt | 26 | code | 16 to 35 | 9 | transistors, extracted core, switches, detector and sense |
+| main_corners | ss | 34 | code | 16 to 35 | 1 | transistors, extracted core, switches, detector and sense |
+| main_corners | ff | 21 | code | 16 to 35 | 5 | transistors, extracted core, switches, detector and sense |
+| main_corners | sf | 27 | code | 16 to 35 | 8 | transistors, extracted core, switches, detector and sense |
+| main_corners | fs | 27 | code | 16 to 35 | 8 | transistors, extracted core, switches, detector and sense |
+| inl | tt | 0.0628 | step | at most 1 | 0.9372 | transistors, extracted core, switches, detector and sense |
+| inl | ss | 0.0597 | step | at most 1 | 0.9403 | transistors, extracted core, switches, detector and sense |
+| inl | ff | 0.1259 | step | at most 1 | 0.8741 | transistors, extracted core, switches, detector and sense |
+| inl | sf | 0.1721 | step | at most 1 | 0.8279 | transistors, extracted core, switches, detector and sense |
+| inl | fs | 0.1181 | step | at most 1 | 0.8819 | transistors, extracted core, switches, detector and sense |
+| calibrated_error | tt | 0.3846 | of limit | at most 1 | 0.6154 | transistors, extracted core, switches, detector and sense |
+| calibrated_error | ss | 0.3046 | of limit | at most 1 | 0.6954 | transistors, extracted core, switches, detector and sense |
+| calibrated_error | ff | 0.2386 | of limit | at most 1 | 0.7614 | transistors, extracted core, switches, detector and sense |
+| calibrated_error | sf | 0.3 | of limit | at most 1 | 0.7 | transistors, extracted core, switches, detector and sense |
+| calibrated_error | fs | 0.3846 | of limit | at most 1 | 0.6154 | transistors, extracted core, switches, detector and sense |
+| calibrated_error_1ff | tt | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core, switches, detector and sense |
+| calibrated_error_1ff | ss | 0.6091 | fF | at most 1 (stretch) | 0.3909 | transistors, extracted core, switches, detector and sense |
+| calibrated_error_1ff | ff | 0.4773 | fF | at most 1 (stretch) | 0.5227 | transistors, extracted core, switches, detector and sense |
+| calibrated_error_1ff | sf | 0.6 | fF | at most 1 (stretch) | 0.4 | transistors, extracted core, switches, detector and sense |
+| calibrated_error_1ff | fs | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core, switches, detector and sense |
+| code_sigma | tt, sigma of 30 samples | 0.3557 | step | at most 1 | 0.6443 | transistors, extracted core, switches, detector and sense |
+| open_cell | tt | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| open_cell | ss | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| open_cell | ff | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| open_cell | sf | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| open_cell | fs | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| short_cell | tt | 63 | code | at least 63 | 0 | transistors, extracted core, switches, detector and sense |
+| short_cell | ss | 63 | code | at least 63 | 0 | transistors, extracted core, switches, detector and sense |
+| short_cell | ff | 63 | code | at least 63 | 0 | transistors, extracted core, switches, detector and sense |
+| short_cell | sf | 63 | code | at least 63 | 0 | transistors, extracted core, switches, detector and sense |
+| short_cell | fs | 63 | code | at least 63 | 0 | transistors, extracted core, switches, detector and sense |
+| checkerboard | tt | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
+| checkerboard | ss | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
+| checkerboard | ff | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
+| checkerboard | sf | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
+| checkerboard | fs | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
+| measure_time | tt | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core, switches, detector and sense |
+| measure_time | ss | 3.765 | us | at most 4 | 0.2346 | transistors, extracted core, switches, detector and sense |
+| measure_time | ff | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core, switches, detector and sense |
+| measure_time | sf | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core, switches, detector and sense |
+| measure_time | fs | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core, switches, detector and sense |
+| supply_current | tt | 14.76 | uA | at most 50 | 35.24 | transistors, extracted core, switches, detector and sense |
+| autozero_stability | tt | 80.84 | deg | at least 60 | 20.84 | transistors, extracted core, switches and detector |
+| autozero_stability | ss | 80.95 | deg | at least 60 | 20.95 | transistors, extracted core, switches and detector |
+| autozero_stability | ff | 80.87 | deg | at least 60 | 20.87 | transistors, extracted core, switches and detector |
+| autozero_stability | sf | 81.67 | deg | at least 60 | 21.67 | transistors, extracted core, switches and detector |
+| autozero_stability | fs | 79.96 | deg | at least 60 | 19.96 | transistors, extracted core, switches and detector |
+| bias_loop_stability | tt | 70.47 | deg | at least 60 | 10.47 | transistors, extracted core and detector |
+| bias_loop_stability | ss | 73.47 | deg | at least 60 | 13.47 | transistors, extracted core and detector |
+| bias_loop_stability | ff | 66.34 | deg | at least 60 | 6.341 | transistors, extracted core and detector |
+| bias_loop_stability | sf | 71.67 | deg | at least 60 | 11.67 | transistors, extracted core and detector |
+| bias_loop_stability | fs | 70.74 | deg | at least 60 | 10.74 | transistors, extracted core and detector |
 | bias_startup | tt | 0.37 | us | at most 5 | 4.63 | transistors, extracted core |
 | bias_startup | ss | 2.77 | us | at most 5 | 2.23 | transistors, extracted core |
 | bias_startup | ff | 1.33 | us | at most 5 | 3.67 | transistors, extracted core |
 | bias_startup | sf | 2.13 | us | at most 5 | 2.87 | transistors, extracted core |
 | bias_startup | fs | 0.31 | us | at most 5 | 4.69 | transistors, extracted core |
-| model_agreement | tt | 0.0696 | step | at most 1 | 0.9304 | model |
-| model_agreement | ss | 0.1078 | step | at most 1 | 0.8922 | model |
-| model_agreement | ff | 0.1094 | step | at most 1 | 0.8906 | model |
-| model_agreement | sf | 0.0036 | step | at most 1 | 0.9964 | model |
-| model_agreement | fs | 0.1764 | step | at most 1 | 0.8236 | model |
+| model_agreement | tt | 0.095 | step | at most 1 | 0.905 | model |
+| model_agreement | ss | 0.1255 | step | at most 1 | 0.8745 | model |
+| model_agreement | ff | 0.1383 | step | at most 1 | 0.8617 | model |
+| model_agreement | sf | 0.0033 | step | at most 1 | 0.9967 | model |
+| model_agreement | fs | 0.1902 | step | at most 1 | 0.8098 | model |
 | logic_bench | tt | 0 | checks | at most 0 | 0 | RTL with the model |
 | logic_reset | tt | 0 | outputs | at most 0 | 0 | RTL with the model |
 | logic_routing | tt | 0 | violations | at most 0 | 0 | routed logic |
@@ -187,48 +187,72 @@ this table and redraws the plots from a run folder.
 | logic_hold_slow | tt | 0.3287 | ns | at least 0 | 0.3287 | routed logic |
 | logic_setup_fast | tt | 14.49 | ns | at least 0 | 14.49 | routed logic |
 | logic_hold_fast | tt | 0.1349 | ns | at least 0 | 0.1349 | routed logic |
-| model_inl | tt | 0.2039 | step | at most 1 | 0.7961 | model |
-| model_inl | ss | 0.1827 | step | at most 1 | 0.8173 | model |
-| model_inl | ff | 0.21 | step | at most 1 | 0.79 | model |
-| model_inl | sf | 0.3325 | step | at most 1 | 0.6675 | model |
-| model_inl | fs | 0.1281 | step | at most 1 | 0.8719 | model |
-| model_calibrated_error | tt | 0.4 | of limit | at most 1 | 0.6 | model |
-| model_calibrated_error | ss | 0.4643 | of limit | at most 1 | 0.5357 | model |
-| model_calibrated_error | ff | 0.5 | of limit | at most 1 | 0.5 | model |
-| model_calibrated_error | sf | 0.4808 | of limit | at most 1 | 0.5192 | model |
-| model_calibrated_error | fs | 0.2885 | of limit | at most 1 | 0.7115 | model |
-| shorted_row | tt | 0 | of limit | at most 1 | 1 | transistors, extracted core |
-| shorted_row | ss | 0 | of limit | at most 1 | 1 | transistors, extracted core |
-| shorted_row | ff | 0 | of limit | at most 1 | 1 | transistors, extracted core |
-| shorted_row | sf | 0 | of limit | at most 1 | 1 | transistors, extracted core |
-| shorted_row | fs | 0 | of limit | at most 1 | 1 | transistors, extracted core |
-| plate_switch | tt | 14.78 | ohm | at most 100 | 85.22 | transistors, schematic |
-| plate_switch | ss | 48.03 | ohm | at most 100 | 51.97 | transistors, schematic |
-| plate_switch | ff | 9.915 | ohm | at most 100 | 90.08 | transistors, schematic |
-| plate_switch | sf | 19.14 | ohm | at most 100 | 80.86 | transistors, schematic |
-| plate_switch | fs | 10.31 | ohm | at most 100 | 89.69 | transistors, schematic |
-| wake_code | tt | 0 | code | at most 1 | 1 | transistors, extracted core |
-| wake_code | ss | 0 | code | at most 1 | 1 | transistors, extracted core |
-| wake_code | ff | 0 | code | at most 1 | 1 | transistors, extracted core |
-| wake_code | sf | 0 | code | at most 1 | 1 | transistors, extracted core |
-| wake_code | fs | 0 | code | at most 1 | 1 | transistors, extracted core |
-| noise | tt | 0.1518 | step | at most 0.3 | 0.1482 | transistors, extracted core |
-| noise | ss | 0.168 | step | at most 0.3 | 0.132 | transistors, extracted core |
-| noise | ff | 0.1306 | step | at most 0.3 | 0.1694 | transistors, extracted core |
-| noise | sf | 0.1782 | step | at most 0.3 | 0.1218 | transistors, extracted core |
-| noise | fs | 0.1317 | step | at most 0.3 | 0.1683 | transistors, extracted core |
+| model_inl | tt | 0.2181 | step | at most 1 | 0.7819 | model |
+| model_inl | ss | 0.1975 | step | at most 1 | 0.8025 | model |
+| model_inl | ff | 0.2167 | step | at most 1 | 0.7833 | model |
+| model_inl | sf | 0.36 | step | at most 1 | 0.64 | model |
+| model_inl | fs | 0.1217 | step | at most 1 | 0.8782 | model |
+| model_calibrated_error | tt | 0.4444 | of limit | at most 1 | 0.5556 | model |
+| model_calibrated_error | ss | 0.4722 | of limit | at most 1 | 0.5278 | model |
+| model_calibrated_error | ff | 0.4348 | of limit | at most 1 | 0.5652 | model |
+| model_calibrated_error | sf | 0.4348 | of limit | at most 1 | 0.5652 | model |
+| model_calibrated_error | fs | 0.4615 | of limit | at most 1 | 0.5385 | model |
+| shorted_row | tt | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| shorted_row | ss | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| shorted_row | ff | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| shorted_row | sf | 0.5195 | of limit | at most 1 | 0.4805 | transistors, extracted core, switches, detector and sense |
+| shorted_row | fs | 0.5 | of limit | at most 1 | 0.5 | transistors, extracted core, switches, detector and sense |
+| plate_switch | tt | 16.02 | ohm | at most 100 | 83.98 | transistors, extracted switches |
+| plate_switch | ss | 55.2 | ohm | at most 100 | 44.8 | transistors, extracted switches |
+| plate_switch | ff | 11.72 | ohm | at most 100 | 88.28 | transistors, extracted switches |
+| plate_switch | sf | 21.85 | ohm | at most 100 | 78.15 | transistors, extracted switches |
+| plate_switch | fs | 10.98 | ohm | at most 100 | 89.02 | transistors, extracted switches |
+| wake_code | tt | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| wake_code | ss | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| wake_code | ff | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| wake_code | sf | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| wake_code | fs | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| noise | tt | 0.1558 | step | at most 0.3 | 0.1442 | transistors, extracted core, switches, detector and sense |
+| noise | ss | 0.1717 | step | at most 0.3 | 0.1283 | transistors, extracted core, switches, detector and sense |
+| noise | ff | 0.1344 | step | at most 0.3 | 0.1656 | transistors, extracted core, switches, detector and sense |
+| noise | sf | 0.1832 | step | at most 0.3 | 0.1168 | transistors, extracted core, switches, detector and sense |
+| noise | fs | 0.1349 | step | at most 0.3 | 0.1651 | transistors, extracted core, switches, detector and sense |
 
 <!-- end of datasheet table -->
 
-The table above and every plot below come from the CI run of commit 2c483c8 on this
-machine (`.ci/run` in a fresh clone, `signoff run` on signoff/tetcap.toml), made with `make
-datasheet RUN=build/signoff/tetcap NAME="CI run of 2c483c8"`. The supply current is judged
-at tt only.
+The table above and every plot below come from the CI run of commit 0592fd3 on this
+machine (`taskset -c 0,1 bash .ci/run` in a fresh clone, `signoff run` on every
+configuration), made with `make datasheet RUN=build/signoff/tetcap NAME="CI run of
+0592fd3"`. The supply current is judged at tt only.
+
+## Drawn blocks
+
+Each drawn block has its own configuration with DRC, LVS and one row on the block alone,
+simulated from its extracted netlist. The figures come from the same CI run.
+
+| Block | Row | Limit | tt | ss | ff | sf | fs | Size, um |
+|---|---|---|---|---|---|---|---|---|
+| core | code of a 30 fF cell from 24 units held at the trip voltage | 16 to 35 | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 55.0 x 49.7 |
+| switches | charge of one plate step into MN held at the trip voltage, step | at most 0.25 | 0.015 | 0.017 | 0.014 | 0.016 | 0.016 | 84.4 x 28.1 |
+| detector | charge left on MN when AZ opens, step | at most 0.25 | 0.130 | 0.159 | 0.087 | 0.125 | 0.139 | 18.3 x 25.8 |
+| sense | smallest bit-line difference from VREF read right, mV | at most 50 | 37.1 | 27.1 | 46.5 | 34.6 | 38.6 | 70.0 x 46.8 |
+
+The sense amplifier's figure is its systematic offset toward reading a 1, from the tail's
+step coupling onto the bit line. A difference of the other sign is read right from under
+1 mV.
+
+![Core, drawn](core_layout.png)
+
+![Switches, drawn](switches_layout.png)
+
+![Detector, drawn](detector_layout.png)
+
+![Sense amplifier, drawn](sense_layout.png)
 
 ## Plots
 
 Each plot names the run that made it at its foot, and whether its figures come from the
-transistors with the extracted core or from the model.
+transistors with the extracted blocks or from the model.
 
 ![Code against true capacitance at five corners](transfer.png)
 

@@ -201,6 +201,53 @@ same decks, spent 201.7, of which the new benches took 32.7. A test deck of kit 
 an expansion time growing with the square of the transistor count, but it too ran without
 signoff's settings, and the figure was wrong (see CI cost below).
 
+**CI cost.** `rusage all` after the measure deck's run at tt, with the four drawn blocks
+extracted and one other run on the machine, gives this split:
+
+| Part | Default solver | KLU |
+|---|---|---|
+| Subcircuit and parameter expansion, s | 7.7 | 7.7 |
+| Netlist parsing, s | 3.0 | 3.0 |
+| Operating point, s (Newton iterations) | 279 (893) | 84 (1,052) |
+| Transient, s (iterations) | 549 (20,852) | 299 (20,852) |
+| Whole run, CPU s | 837 | 392 |
+| code_frac, idd_ua | 26.9367, 14.808 | 26.9367, 14.755 |
+
+The operating point falls back to dynamic gmin stepping. Three attempts to start it
+closer were made, each on the measure deck at tt without the transient. Nodesets for the
+logic's 156 nets, evaluated from the flip-flop states through the kit's Liberty
+functions, still needed gmin stepping (1,190 iterations). The bias alone turned out to
+need it too (1,093 iterations at tt), and nodesets on its six main nodes, taken from its
+operating points at tt, ss and fs and chosen by supply, let the bias alone converge
+directly in 19 to 25 iterations at all five corners. In the whole deck, with or without
+the logic's nodesets, gmin stepping still started. Nodesets for all 696 named nets, copied
+from a converged run, converged directly in 217 iterations, but they are a stored
+solution that every change to a block would make stale, so they were not kept. The logic
+cells' inner nodes were not tried.
+
+Every transient deck was run once at tt with and without `.option klu`, on the netlists of
+the time (the core extracted). code30 gave code_frac 26.6531 and 26.6520 on sample 1 and
+27.0871 and 27.0935 on sample 2, measure 26.5464 and 26.5491 (idd_ua 14.635 and 14.677),
+wake 26.2533 and 26.2532, linearity an INL of 0.1028 and 0.0999 step with the same
+calibrated error (0.30 of the limit), and defects, checkerboard (read margin 307.5 mV), the
+core bench, the detector, sense and switches benches the same figures. The model bench,
+whose detector deck runs on KLU, gave code_error 0.0824, INL 0.2068 step and calibrated
+error 0.40 of the limit at tt with and without it. The startup bench gave the same figures at tt, but at ss the
+KLU run stopped at 20 us with a time step too small where pd rises, so it keeps the
+default solver. The noise bench keeps it too, because KLU breaks .noise.
+
+**Faults on the drawn switches.** The plate switch body and column switch body faults
+patched ip/switches.spice, which no bench simulates once the switches are drawn and
+extracted. They were replaced by a bias loop compensated without its zero resistor,
+caught by bias_loop_stability at four corners (54.6 to 59.8 degrees, 63.4 at sf), and an
+inverting word-line driver aimed at model_agreement. The plate switch's body slip is now the
+switches configuration's layout fault (no deep n-well, caught by LVS). The inverting
+driver puts the column's other 15 cells on MN, so the transistors find no trip in the
+count, the model bench's transistor deck stops on a failed measure and the bench exits with
+an error. signoff does not count that as a caught fault, because the row has no value to
+go from passing to failing. The model bench would need to report a run with no trip as a
+figure (code 63 against the model's code).
+
 ## Model
 
 **Trip taken as a voltage threshold.** The first detector fit took a threshold voltage and a
