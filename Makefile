@@ -31,7 +31,7 @@ build/logic/awake.ic: build/logic/tetcap_logic.spice scripts/flop_state.py rtl/t
 # Draw every block of layout/. Stdin is closed so that Magic stops, instead of waiting at
 # its prompt, when a script fails.
 .PHONY: layout
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 layout: $(addprefix layout-,$(LAYOUTS))
 
 layout-%:

@@ -1,30 +1,13 @@
 # tetcap drawn core
 
+source layout/draw.tcl
+
 file mkdir build/layout
 cd build/layout
 foreach name [glob -nocomplain *.mag core.gds] {file delete $name}
 drc off
 load core -silent
 box values 0 0 0 0
-
-# Paint a rectangle, in um
-proc r {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc rc {layer x y w h} {
-    r $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# Place a via1 whose metals are stretched along h or v, which meets the one-sided overlap rule
-proc v1 {x y {m1 v} {m2 h}} {
-    rc via1 $x $y 0.26 0.26
-    if {$m1 eq "v"} {rc metal1 $x $y 0.26 0.32} else {rc metal1 $x $y 0.32 0.26}
-    if {$m2 eq "v"} {rc metal2 $x $y 0.26 0.32} else {rc metal2 $x $y 0.32 0.26}
-}
 
 # Place a via2 with its metals
 proc v2 {x y {m2 h}} {
@@ -37,24 +20,6 @@ proc v2 {x y {m2 h}} {
 proc stack {x y} {
     v1 $x $y h v
     v2 $x $y v
-}
-
-# Draw a substrate or well tap strip along a centre line, horizontal or vertical
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
-    if {$y1 == $y2} {
-        r $d [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y1 + 0.205}]
-        r $c [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        r locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y1 + 0.165}]
-        r mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        r metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
-    } else {
-        r $d [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x1 + 0.205}] [expr {$y2 + 0.205}]
-        r $c [expr {$x1 - 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]
-        r locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x1 + 0.165}] [expr {$y2 + 0.165}]
-        r mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]
-        r metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
-    }
 }
 
 # Draw a ring of substrate taps
@@ -75,12 +40,6 @@ proc devcell {name type params} {
     load core
 }
 
-# Place a device cell by its centre
-proc dev {name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $name child 0 0
-}
-
 devcell core_src nfet_01v8 {w 1 l 4 topc 1}
 devcell core_cas nfet_01v8 {w 1 l 1 topc 1}
 # The pMOS gets both gate contacts, because with the top one alone the generator draws it 0.715 um wide.
@@ -90,12 +49,6 @@ devcell core_swb nfet_01v8 {w 0.42 l 0.15 topc 0 botc 1}
 devcell core_ref nfet_01v8 {w 5 l 1 nf 10 topc 1}
 devcell core_refc nfet_01v8 {w 5 l 0.5 nf 4 topc 1}
 devcell core_steer nfet_01v8 {w 0.42 l 0.5 topc 1}
-
-# Label a port on metal
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
 
 # Set the array grid of 6 columns by 10 rows, whose outer ring of units are dummies
 set pitchx 6.3

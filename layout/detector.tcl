@@ -1,28 +1,11 @@
 # tetcap drawn detector
 
+source layout/draw.tcl
+
 file mkdir build/layout/detector
 cd build/layout/detector
 foreach name [glob -nocomplain *.mag ../detector.gds] {file delete $name}
 drc off
-
-# Paint a rectangle, in um
-proc r {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc rc {layer x y w h} {
-    r $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# Place a via1 whose metals are stretched along h or v
-proc v1 {x y {m1 v} {m2 h}} {
-    rc via1 $x $y 0.26 0.26
-    if {$m1 eq "v"} {rc metal1 $x $y 0.26 0.32} else {rc metal1 $x $y 0.32 0.26}
-    if {$m2 eq "v"} {rc metal2 $x $y 0.26 0.32} else {rc metal2 $x $y 0.32 0.26}
-}
 
 # Place a via2 with its metals
 proc v2 {x y {m2 h}} {
@@ -44,29 +27,6 @@ proc stack {x y} {
     v2 $x $y v
 }
 
-# Draw a tap strip along a centre line, horizontal or vertical. Without metal the strip
-# stops at local interconnect, so that metal1 wires can cross it.
-proc tap {kind x1 y1 x2 y2 {metal 1}} {
-    if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
-    if {$y1 == $y2} {
-        r $d [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y1 + 0.205}]
-        r $c [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        r locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y1 + 0.165}]
-        if {$metal} {
-            r mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-            r metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
-        }
-    } else {
-        r $d [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x1 + 0.205}] [expr {$y2 + 0.205}]
-        r $c [expr {$x1 - 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]
-        r locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x1 + 0.165}] [expr {$y2 + 0.165}]
-        if {$metal} {
-            r mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]
-            r metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
-        }
-    }
-}
-
 # Draw a tap ring whose side towards the routing channel has no metal
 proc ring {kind x1 y1 x2 y2 open} {
     tap $kind $x1 $y1 $x2 $y1 [expr {$open ne "bottom"}]
@@ -82,18 +42,6 @@ proc devcell {name type params} {
     set p [dict merge [sky130::sky130_fd_pr__${type}_defaults] {guard 0} $params]
     sky130::sky130_fd_pr__${type}_draw $p
     save $name
-}
-
-# Place a device cell by its centre
-proc dev {name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $name child 0 0
-}
-
-# Label a port on metal
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
 }
 
 proc draw {} {

@@ -341,7 +341,7 @@ startup and noise benches keep the default solver.
 | benches/ | ngspice testbenches, one a measurement, their include files, the model's block decks, and the model, logic and reset testbenches |
 | tetcap/ | Python measurement scripts: transfer figures, the model and logic benches, block characterization, flow report, bitmap builder |
 | tests/ | pytest tests, test cases and planted faults |
-| layout/ | the Magic scripts of the drawn core, switches, detector and sense amplifier, and the picture script |
+| layout/ | the Magic scripts of the drawn core, switches, detector and sense amplifier, their shared drawing procedures (draw.tcl) and the picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings, outside CI |
 | doc/ | datasheet, design review, design notes, corner crossings, the layout pictures and the datasheet's plots |
