@@ -8,6 +8,7 @@ module logic_tb;
     localparam real NEVER = 1.0e6;
     localparam int WAKE_CYCLES = 40;
     localparam int MEASURE_CYCLES = 76;
+    localparam int COUNT_CYCLES = 64;
     localparam int LATENCY = 3;
     localparam int GOOD = 0;
     localparam int OPEN = 1;
@@ -209,6 +210,13 @@ module logic_tb;
                             - 0.5 - LATENCY));
     endfunction
 
+    // Length of COUNT for a code
+    // COUNT ends L + 1 cycles after the first valid trip. A trip judged in DONE
+    // or no trip at all gives the full count.
+    function automatic int count_length(input int code_read);
+        return code_read < COUNT_CYCLES - LATENCY - 1 ? code_read + LATENCY + 2 : COUNT_CYCLES;
+    endfunction
+
     // Measure one cell of the model
     task automatic measure_cell(input string name, input logic [3:0] row_pin, input logic [3:0] col_pin,
                                 input real capacitance_ff, input int defect, input int expected,
@@ -224,6 +232,7 @@ module logic_tb;
         int expected_lengths[6];
         int busy_cycle;
         int done_cycle;
+        int count_cycles;
         int phase;
         logic [5:0] held;
 
@@ -249,8 +258,8 @@ module logic_tb;
         join_none
 
         // Classify each cycle from the values just before its closing edge
-        // Cycle n ends on the n-th rising edge after START, and busy must
-        // rise on edge 3 and done on edge 76.
+        // Cycle n ends on the n-th rising edge after START. Busy must rise on
+        // edge 3, and done on edge 17 + code, or on edge 76 with no early trip.
         for (int cycle = 1; cycle <= MEASURE_CYCLES + 10; cycle++) begin
             @(posedge clk);
             phase = classify(row_pin, col_pin);
@@ -290,8 +299,9 @@ module logic_tb;
                 lengths.push_back(1);
             end
 
+        count_cycles = count_length(code);
         expected_runs = '{IDLE, DISCHARGE, PRECHARGE, RELEASE, COUNT, DONE};
-        expected_lengths = '{3, 2, 5, 1, 64, 1};
+        expected_lengths = '{3, 2, 5, 1, count_cycles, 1};
         check(runs.size() == 7 && runs[6] == IDLE,
               $sformatf("%0d phase runs instead of 7", runs.size()));
         for (int i = 0; i < 6 && i < runs.size(); i++)
@@ -300,8 +310,9 @@ module logic_tb;
                             i, runs[i], lengths[i], expected_runs[i], expected_lengths[i]));
 
         check(busy_cycle == 3, $sformatf("busy rose %0d cycles after START", busy_cycle));
-        check(done_cycle == MEASURE_CYCLES,
-              $sformatf("done rose %0d cycles after START, expected %0d", done_cycle, MEASURE_CYCLES));
+        check(done_cycle == MEASURE_CYCLES - COUNT_CYCLES + count_cycles,
+              $sformatf("done rose %0d cycles after START, expected %0d for code %0d", done_cycle,
+                        MEASURE_CYCLES - COUNT_CYCLES + count_cycles, code));
         check(plate_step_time - az_open_time > 0.4 * PERIOD
               && plate_step_time - az_open_time < 0.6 * PERIOD,
               $sformatf("AZ opened %0.1f ns before the plate step", plate_step_time - az_open_time));
@@ -418,6 +429,8 @@ module logic_tb;
         $display("logic_tb: codes");
         measure("code 0", 4'd0, 4'd0, 1'b0, 3.5, NEVER, NEVER, 0);
         measure("code 25", 4'd15, 4'd15, 1'b0, 28.5, NEVER, NEVER, 25);
+        measure("code 55", 4'd13, 4'd8, 1'b0, 58.5, NEVER, NEVER, 55);
+        measure("code 59", 4'd4, 4'd11, 1'b0, 62.5, NEVER, NEVER, 59);
         measure("code 60", 4'd7, 4'd1, 1'b0, 63.5, NEVER, NEVER, 60);
         measure("code 1", 4'd8, 4'd5, 1'b0, 4.2, NEVER, NEVER, 1);
         measure("code 37", 4'd1, 4'd14, 1'b0, 40.9, NEVER, NEVER, 37);
@@ -442,6 +455,17 @@ module logic_tb;
             end
         join_none
         measure("with a second START", 4'd6, 4'd4, 1'b0, 20.5, NEVER, NEVER, 17);
+
+        $display("logic_tb: START in DONE");
+        fork
+            begin
+                step(24);
+                start = 1'b1;
+                step(3);
+                start = 1'b0;
+            end
+        join_none
+        measure("with a START in DONE", 4'd14, 4'd2, 1'b0, 13.5, NEVER, NEVER, 10);
 
         $display("logic_tb: cells on the model");
         measure_cell("open cell", 4'd2, 4'd0, 30.0, OPEN, 0, 1);

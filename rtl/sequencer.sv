@@ -91,7 +91,11 @@ module sequencer #(
     // Time the phases
     assign idle = phase == '0;
     assign accept = meas_sync && start_edge && awake && idle;
-    assign count_end = phase[COUNT] && cycle == 6'(COUNT_CYCLES - 1);
+
+    // End COUNT on the edge that judges the first valid trip
+    // The code is loaded on that same edge. A cell with no trip before the
+    // last cycle of COUNT still counts all 64 cycles.
+    assign count_end = phase[COUNT] && (hit || cycle == 6'(COUNT_CYCLES - 1));
     assign phase_end = (phase[DISCHARGE] && cycle == 6'(DISCHARGE_CYCLES - 1))
                     || (phase[PRECHARGE] && cycle == 6'(PRECHARGE_CYCLES - 1))
                     || phase[RELEASE] || count_end || phase[DONE];
