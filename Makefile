@@ -12,11 +12,17 @@ WAKE_CYCLES := $(shell sed -n 's/.*parameter int WAKE_CYCLES = \([0-9]*\).*/\1/p
 all: logic
 
 # Build the logic views
-logic: build/logic/tetcap_logic.vvp build/logic/tetcap_logic.spice build/logic/awake.ic build/logic/timing.inc
+logic: build/logic/cosim_awake.vvp build/logic/cosim_reset.vvp build/logic/tetcap_logic.spice \
+	build/logic/awake.ic build/logic/timing.inc
 
-build/logic/tetcap_logic.vvp: $(RTL)
+# Build the RTL for d_cosim, starting awake or from reset
+build/logic/cosim_awake.vvp: $(RTL) benches/logic_cosim.sv
 	mkdir -p build/logic
-	iverilog -g2012 -s tetcap_logic -o $@ $(RTL)
+	iverilog -g2012 -s tetcap_cosim -P tetcap_cosim.AWAKE=1 -o $@ $(RTL) benches/logic_cosim.sv
+
+build/logic/cosim_reset.vvp: $(RTL) benches/logic_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s tetcap_cosim -o $@ $(RTL) benches/logic_cosim.sv
 
 build/logic/tetcap_logic.spice: $(RTL) scripts/synth_logic.tcl scripts/netlist_to_spice.py
 	mkdir -p build/logic

@@ -3,20 +3,20 @@ tetcap code30, RTL logic in d_cosim
 .option klu
 
 .include pins.inc
-.include reset.inc
 .include captrue.inc
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
-.include $ROOT/build/logic/timing.inc
+.include logic_awake.inc
 
 * measurement pins
-* START comes 200 ns after the wake time that the sequencer waits for
-.param tmeas=300n
-.param tstart1={tmeas + wake_cycles*50n + 200n}
-vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
+* The logic starts awake in measurement mode with every control at its idle level, and
+* the wake bench covers the wake.
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+vmeas meas_s 0 {vdd}
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0)
+vstart start_s 0 pwl(0 0 110n 0 110.2n {vdd} 310n {vdd} 310.2n 0)
 rstart start_s start 1k
 vpre pre_s 0 0
 rpre pre_s pre 1k
@@ -28,10 +28,12 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 + en_off en_off en_off en_off en_off en_off en_off en_off
 + pre idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap c0=30
 
-.tran 5n {tstart1+3.9u}
+* The run stops at DONE, and 4.2 us covers a count with no trip.
+.tran 5n 4.2u
 .control
 save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc30)
-run
+let measurements = 1
+.include finish.inc
 let tclk0 = 25.1e-9
 let tper = 50e-9
 let latency = 3

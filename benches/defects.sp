@@ -3,51 +3,39 @@ tetcap defects, RTL logic in d_cosim
 .option klu
 
 .include pins.inc
-.include reset.inc
 .include captrue.inc
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
-.include $ROOT/build/logic/timing.inc
+.include logic_awake.inc
+.include tester.inc
 
 * measurement pins
-* The first START comes 200 ns after the wake time, then one every 80 cycles. The address
-* moves 150 ns before each START, once DONE of the previous cell has risen.
-.param tmeas=300n
-.param tstart1={tmeas + wake_cycles*50n + 200n}
-.param tspace=4u
-.param tstart2={tstart1 + 1*tspace}
-.param tstart3={tstart1 + 2*tspace}
-.param tstart4={tstart1 + 3*tspace}
-.param tstart5={tstart1 + 4*tspace}
-vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
+* The logic starts awake in measurement mode, and each cell starts at the first clock
+* after DONE of the one before. The address follows the number of DONE pulses: (0,5)
+* open, (0,5) shorted, then (0,0), (1,0) and (2,0).
+.param tfirst=110n
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+vmeas meas_s 0 {vdd}
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0
-+ {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
-+ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0
-+ {tstart3} 0 {tstart3+0.2n} {vdd} {tstart3+200n} {vdd} {tstart3+200.2n} 0
-+ {tstart4} 0 {tstart4+0.2n} {vdd} {tstart4+200n} {vdd} {tstart4+200.2n} 0
-+ {tstart5} 0 {tstart5+0.2n} {vdd} {tstart5+200n} {vdd} {tstart5+200.2n} 0)
-rstart start_s start 1k
-vrow0 row0_s 0 pwl(0 0 {tstart4-150n} 0 {tstart4-150n+0.2n} {vdd} {tstart5-150n} {vdd}
-+ {tstart5-150n+0.2n} 0)
+aacol [t_count1 t_count2] t_col5 tester_nor
+.model tester_nor d_nor(rise_delay=100p fall_delay=100p)
+aarow0 [t_count0 t_count1] t_row0 tester_and
+.model tester_and d_and(rise_delay=100p fall_delay=100p)
+aashort [t_count0 t_count1 t_count2] t_short tester_or
+aaout [t_col5 t_row0 t_count2 t_short] [col5_s row0_s row1_s defect_s] tester_dac
 rrow0 row0_s row0 1k
-vrow1 row1_s 0 pwl(0 0 {tstart5-150n} 0 {tstart5-150n+0.2n} {vdd})
 rrow1 row1_s row1 1k
-vcol0 col0_s 0 pwl(0 0 {tstart1-150n} 0 {tstart1-150n+0.2n} {vdd} {tstart3-150n} {vdd}
-+ {tstart3-150n+0.2n} 0)
-rcol0 col0_s col0 1k
-vcol2 col2_s 0 pwl(0 0 {tstart1-150n} 0 {tstart1-150n+0.2n} {vdd} {tstart3-150n} {vdd}
-+ {tstart3-150n+0.2n} 0)
-rcol2 col2_s col2 1k
+rcol0 col5_s col0 1k
+rcol2 col5_s col2 1k
 
 * defect model at the test site (0,5)
 * The site is open for the first measurement and shorted to the plate by 10 kOhm from
-* 150 ns before the second START on. The switch belongs to the testbench, because
-* d_cosim cannot be run twice.
-vdefect defect_s 0 pwl(0 0 {tstart2-150n} 0 {tstart2-149n} 1)
+* DONE of the first on. The switch belongs to the testbench, because d_cosim cannot be
+* run twice.
 sdefect tsn short defect_s 0 defect_switch
-.model defect_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+.model defect_switch sw vt={vdd/2} vh=0 ron=1 roff=1e15
 rshort short plate 10k
 
 * (0,0) and (1,0) at 45 fF, (2,0) at 15 fF
@@ -58,10 +46,12 @@ xdut vdd 0 vplate clk rst_n meas start row0 row1 idle idle col0 idle col2 idle i
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 + c0=45 c1=45 c2=15
 
-.tran 5n {tstart5+3.9u}
+* The run stops at DONE of the last cell, and 22 us covers five counts with no trip.
+.tran 5n 22u
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc15) v(tc45)
-run
+let measurements = 5
+.include finish.inc
 
 * open cell, then the short
 meas tran tstart when v(start)=$&half rise=1
@@ -70,6 +60,8 @@ echo "open_code = $&code"
 meas tran tstart when v(start)=$&half rise=2
 .include readcode.inc
 echo "short_code = $&code"
+let short_time = (tdone - tstart) * 1e6
+echo "short_time_us = $&short_time"
 
 * good cells, (0,0) in the row of the short
 meas tran tstart when v(start)=$&half rise=3

@@ -3,59 +3,25 @@ tetcap linearity, RTL logic in d_cosim
 .option klu
 
 .include pins.inc
-.include reset.inc
 .include captrue.inc
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
-.include $ROOT/build/logic/timing.inc
+.include logic_awake.inc
+.include tester.inc
 
 * measurement pins
-* The first START comes 200 ns after the wake time, then one every 80 cycles. ROW moves
-* 150 ns before each START, once DONE of the previous cell has risen.
-.param tmeas=300n
-.param tstart1={tmeas + wake_cycles*50n + 200n}
-.param tspace=4u
-.param tstart2={tstart1 + 1*tspace}
-.param tstart3={tstart1 + 2*tspace}
-.param tstart4={tstart1 + 3*tspace}
-.param tstart5={tstart1 + 4*tspace}
-.param tstart6={tstart1 + 5*tspace}
-.param tstart7={tstart1 + 6*tspace}
-.param tstart8={tstart1 + 7*tspace}
-.param tstart9={tstart1 + 8*tspace}
-vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
+* The logic starts awake in measurement mode, and each cell starts at the first clock
+* after DONE of the one before. ROW follows the number of DONE pulses.
+.param tfirst=110n
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+vmeas meas_s 0 {vdd}
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0
-+ {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
-+ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0
-+ {tstart3} 0 {tstart3+0.2n} {vdd} {tstart3+200n} {vdd} {tstart3+200.2n} 0
-+ {tstart4} 0 {tstart4+0.2n} {vdd} {tstart4+200n} {vdd} {tstart4+200.2n} 0
-+ {tstart5} 0 {tstart5+0.2n} {vdd} {tstart5+200n} {vdd} {tstart5+200.2n} 0
-+ {tstart6} 0 {tstart6+0.2n} {vdd} {tstart6+200n} {vdd} {tstart6+200.2n} 0
-+ {tstart7} 0 {tstart7+0.2n} {vdd} {tstart7+200n} {vdd} {tstart7+200.2n} 0
-+ {tstart8} 0 {tstart8+0.2n} {vdd} {tstart8+200n} {vdd} {tstart8+200.2n} 0
-+ {tstart9} 0 {tstart9+0.2n} {vdd} {tstart9+200n} {vdd} {tstart9+200.2n} 0)
-rstart start_s start 1k
-vrow0 row0_s 0 pwl(0 0 {tstart2-150n} 0 {tstart2-150n+0.2n} {vdd}
-+ {tstart3-150n} {vdd} {tstart3-150n+0.2n} 0
-+ {tstart4-150n} 0 {tstart4-150n+0.2n} {vdd}
-+ {tstart5-150n} {vdd} {tstart5-150n+0.2n} 0
-+ {tstart6-150n} 0 {tstart6-150n+0.2n} {vdd}
-+ {tstart7-150n} {vdd} {tstart7-150n+0.2n} 0
-+ {tstart8-150n} 0 {tstart8-150n+0.2n} {vdd}
-+ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
-rrow0 row0_s row0 1k
-vrow1 row1_s 0 pwl(0 0 {tstart3-150n} 0 {tstart3-150n+0.2n} {vdd}
-+ {tstart5-150n} {vdd} {tstart5-150n+0.2n} 0
-+ {tstart7-150n} 0 {tstart7-150n+0.2n} {vdd}
-+ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
-rrow1 row1_s row1 1k
-vrow2 row2_s 0 pwl(0 0 {tstart5-150n} 0 {tstart5-150n+0.2n} {vdd}
-+ {tstart9-150n} {vdd} {tstart9-150n+0.2n} 0)
-rrow2 row2_s row2 1k
-vrow3 row3_s 0 pwl(0 0 {tstart9-150n} 0 {tstart9-150n+0.2n} {vdd})
-rrow3 row3_s row3 1k
+rrow0 count0 row0 1k
+rrow1 count1 row1 1k
+rrow2 count2 row2 1k
+rrow3 count3 row3 1k
 
 * cells (0,0) to (8,0) from 10 to 50 fF
 xdut vdd 0 vplate clk rst_n meas start row0 row1 row2 row3 idle idle idle idle idle
@@ -65,11 +31,13 @@ xdut vdd 0 vplate clk rst_n meas start row0 row1 row2 row3 idle idle idle idle i
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 + c0=10 c1=15 c2=20 c3=25 c4=30 c5=35 c6=40 c7=45 c8=50
 
-.tran 5n {tstart9+3.9u}
+* The run stops at DONE of the last cell, and 40 us covers nine counts with no trip.
+.tran 5n 40u
 .control
 save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start)
 + v(tc10) v(tc15) v(tc20) v(tc25) v(tc30) v(tc35) v(tc40) v(tc45) v(tc50)
-run
+let measurements = 9
+.include finish.inc
 let tclk0 = 25.1e-9
 let tper = 50e-9
 let latency = 3

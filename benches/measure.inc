@@ -7,9 +7,13 @@
 * find the plate step and the clock edge that made it
 meas tran tpv when v(xdut.pvp)=$&half rise=1 td=$&tstart
 let te0 = tclk0 + tper * floor((tpv - tclk0) / tper)
+.include readcode.inc
 
 * find the trip after the step
-meas tran ttrip when v(xdut.trip)=$&half rise=1 td=$&tpv
-let code_frac = (ttrip - te0) / tper - latency
-
-.include readcode.inc
+* A count that the counter ends with no trip reads code 63, and code_frac then takes the
+* full count of 64 cycles less the latency.
+let code_frac = 64 - latency
+if code < 63
+  meas tran ttrip when v(xdut.trip)=$&half rise=1 td=$&tpv
+  let code_frac = (ttrip - te0) / tper - latency
+end

@@ -8,19 +8,17 @@ tetcap wake, RTL logic in d_cosim
 .include ../ip/array.spice
 .include ../ip/tetcap.spice
 .include logic_rtl.spice
+.include logic_reset.inc
+.include tester.inc
 .include $ROOT/build/logic/timing.inc
 
 * measurement pins
 * The first START comes exactly at the wake time, the shortest wait that the sequencer
-* accepts, and the second right after the first measurement, with the bias settled.
+* accepts, and the second at the first clock after its DONE, with the bias settled.
 .param tmeas=300n
-.param tstart1={tmeas + wake_cycles*50n}
-.param tstart2={tstart1 + 4u}
+.param tfirst={tmeas + wake_cycles*50n}
 vmeas meas_s 0 pwl(0 0 {tmeas} 0 {tmeas+0.2n} {vdd})
 rmeas meas_s meas 1k
-vstart start_s 0 pwl(0 0 {tstart1} 0 {tstart1+0.2n} {vdd} {tstart1+200n} {vdd} {tstart1+200.2n} 0
-+ {tstart2} 0 {tstart2+0.2n} {vdd} {tstart2+200n} {vdd} {tstart2+200.2n} 0)
-rstart start_s start 1k
 
 * cell (0,0) at 30 fF
 xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle idle
@@ -29,10 +27,12 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 + en_off en_off en_off en_off en_off en_off en_off en_off
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap c0=30
 
-.tran 5n {tstart2+3.9u}
+* The run stops at the second DONE, and 10 us covers two counts with no trip.
+.tran 5n 10u
 .control
 save v(xdut.pvp) v(xdut.trip) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc30)
-run
+let measurements = 2
+.include finish.inc
 let tclk0 = 25.1e-9
 let tper = 50e-9
 let latency = 3
