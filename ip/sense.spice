@@ -31,6 +31,13 @@ xtail tail saeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * L 0.3 keeps the offset far below the 280 mV split of the worst corner
 xinb p bl tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinr q vref tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick cancellation
+* Each input carries a pMOS with source and drain on SAEB, whose channel empties as the input
+* device's fills at the tail's turn-on. Without it that charge moves the floating bit line about
+* four times as far as VREF on its 100 fF, an offset toward 1 of up to 46 mV.
+* minimum size, together with its wiring to SAEB it cancels the kick to within 7 mV
+xcancelb saeb bl saeb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xcancelr saeb vref saeb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 * shorted end dummies of the input pair
 xinbd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinrd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58

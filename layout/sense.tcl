@@ -42,6 +42,7 @@ proc devcell {name type params} {
 set types {
     n1 {nfet_01v8 0.42 0.15} n2 {nfet_01v8 1 0.15} n3 {nfet_01v8 0.42 0.5} n4 {nfet_01v8 1 0.3}
     p1 {pfet_01v8 0.84 0.15} p2 {pfet_01v8 1 0.15} p3 {pfet_01v8 1 0.3} p4 {pfet_01v8 2 0.3}
+    p5 {pfet_01v8 0.42 0.15}
 }
 foreach {type spec} $types {
     lassign $spec fet w l
@@ -105,7 +106,16 @@ proc mos {row type flip x a g b} {
         return
     }
 
-    foreach net [list $a $b] sx [list [expr {$x - $flip * $sd}] [expr {$x + $flip * $sd}]] {
+    # join the stripes of a device with both on one net on the rail side of its gate,
+    # so that only the first stripe needs a column
+    set stripes [list $a [expr {$x - $flip * $sd}] $b [expr {$x + $flip * $sd}]]
+    if {$a eq $b && $a ne $rail} {
+        set ybar [expr {$yend + ($row eq "n" ? -0.4 : 0.4)}]
+        r metal1 [expr {$x - $sd - 0.115}] $ym [expr {$x + $sd + 0.115}] $ybar
+        set stripes [lrange $stripes 0 1]
+    }
+
+    foreach {net sx} $stripes {
         if {$net eq $rail} {
             r metal1 [expr {$sx - 0.115}] $yrail [expr {$sx + 0.115}] $yend
         } else {
@@ -128,10 +138,12 @@ set slots {
     1.7 {n4 1 bdn down bl} {p4 1 bup upb bl}
     1.7 {n4 1 vss down bdn} {p4 1 vdd upb bup}
     1.7 {} {p2 1 vdd saeb tail}
+    1.7 {} {p5 1 saeb bl saeb}
     1.7 {} {p3 1 vdd vdd vdd}
     1.7 {} {p3 1 tail bl p}
     1.7 {} {p3 1 tail vref q}
     1.7 {} {p3 1 vdd vdd vdd}
+    1.7 {} {p5 -1 saeb vref saeb}
     1.5 {n1 1 vss sae saeb} {p1 1 vdd sae saeb}
     1.5 {n1 1 vss we web} {p1 1 vdd we web}
     1.6 {n1 1 vss din dinb} {p1 1 vdd din dinb}
