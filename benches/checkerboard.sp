@@ -19,83 +19,90 @@ xdut vdd 0 vplate clk rst_n idle idle row0 row1 row2 row3 idle idle idle idle wl
 + en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off en_off
 + pre sae we din dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 
-* row address, one access of 200 ns a row from 200 ns on
-vrow0 row0_s 0 pulse(0 {vdd} 400n 0.2n 0.2n 199.8n 400n)
+* Each phase below lasts 1.5 times what the memory needs at ss: 11 ns for the precharge,
+* 4 ns for the word line and the bit line to settle, 25 ns for the latch to restore the cell
+* and 29 ns for a write, both to within 2% of VDD.
+
+* row address, one access of 70 ns a row from 200 ns on
+vrow0 row0_s 0 pulse(0 {vdd} 270n 0.2n 0.2n 69.8n 140n)
 rrow0 row0_s row0 1k
-vrow1 row1_s 0 pulse(0 {vdd} 600n 0.2n 0.2n 399.8n 800n)
+vrow1 row1_s 0 pulse(0 {vdd} 340n 0.2n 0.2n 139.8n 280n)
 rrow1 row1_s row1 1k
-vrow2 row2_s 0 pulse(0 {vdd} 1000n 0.2n 0.2n 799.8n 1600n)
+vrow2 row2_s 0 pulse(0 {vdd} 480n 0.2n 0.2n 279.8n 560n)
 rrow2 row2_s row2 1k
-vrow3 row3_s 0 pulse(0 {vdd} 1800n 0.2n 0.2n 1599.8n 3200n)
+vrow3 row3_s 0 pulse(0 {vdd} 760n 0.2n 0.2n 559.8n 1120n)
 rrow3 row3_s row3 1k
 
-* word line open from 75 to 175 ns of every access
-vwl wl_req_s 0 pulse(0 {vdd} 275n 0.2n 0.2n 99.8n 200n)
+* word line open from 18 to 63 ns of every access
+vwl wl_req_s 0 pulse(0 {vdd} 218n 0.2n 0.2n 44.8n 70n)
 rwl wl_req_s wl_req 1k
 
-* precharge from 25 to 75 ns of every read
-* PRE, SAE and WE are written for the first pattern and repeat from 200 ns every 6.4 us.
+* precharge from 1 to 18 ns of every read
+* PRE, SAE and WE are written for the first pattern and repeat from 200 ns every 2.24 us.
 vpre pre_s 0 pwl(
-+ 0n 0 200n 0 3425n 0 3425.2n {vdd} 3475n {vdd} 3475.2n 0 3625n 0
-+ 3625.2n {vdd} 3675n {vdd} 3675.2n 0 3825n 0 3825.2n {vdd} 3875n {vdd}
-+ 3875.2n 0 4025n 0 4025.2n {vdd} 4075n {vdd} 4075.2n 0 4225n 0
-+ 4225.2n {vdd} 4275n {vdd} 4275.2n 0 4425n 0 4425.2n {vdd} 4475n {vdd}
-+ 4475.2n 0 4625n 0 4625.2n {vdd} 4675n {vdd} 4675.2n 0 4825n 0
-+ 4825.2n {vdd} 4875n {vdd} 4875.2n 0 5025n 0 5025.2n {vdd} 5075n {vdd}
-+ 5075.2n 0 5225n 0 5225.2n {vdd} 5275n {vdd} 5275.2n 0 5425n 0
-+ 5425.2n {vdd} 5475n {vdd} 5475.2n 0 5625n 0 5625.2n {vdd} 5675n {vdd}
-+ 5675.2n 0 5825n 0 5825.2n {vdd} 5875n {vdd} 5875.2n 0 6025n 0
-+ 6025.2n {vdd} 6075n {vdd} 6075.2n 0 6225n 0 6225.2n {vdd} 6275n {vdd}
-+ 6275.2n 0 6425n 0 6425.2n {vdd} 6475n {vdd} 6475.2n 0 6600n 0) r=200n
++ 0n 0 200n 0 1321n 0 1321.2n {vdd} 1338n {vdd} 1338.2n 0
++ 1391n 0 1391.2n {vdd} 1408n {vdd} 1408.2n 0 1461n 0 1461.2n {vdd}
++ 1478n {vdd} 1478.2n 0 1531n 0 1531.2n {vdd} 1548n {vdd} 1548.2n 0
++ 1601n 0 1601.2n {vdd} 1618n {vdd} 1618.2n 0 1671n 0 1671.2n {vdd}
++ 1688n {vdd} 1688.2n 0 1741n 0 1741.2n {vdd} 1758n {vdd} 1758.2n 0
++ 1811n 0 1811.2n {vdd} 1828n {vdd} 1828.2n 0 1881n 0 1881.2n {vdd}
++ 1898n {vdd} 1898.2n 0 1951n 0 1951.2n {vdd} 1968n {vdd} 1968.2n 0
++ 2021n 0 2021.2n {vdd} 2038n {vdd} 2038.2n 0 2091n 0 2091.2n {vdd}
++ 2108n {vdd} 2108.2n 0 2161n 0 2161.2n {vdd} 2178n {vdd} 2178.2n 0
++ 2231n 0 2231.2n {vdd} 2248n {vdd} 2248.2n 0 2301n 0 2301.2n {vdd}
++ 2318n {vdd} 2318.2n 0 2371n 0 2371.2n {vdd} 2388n {vdd} 2388.2n 0
++ 2440n 0) r=200n
 rpre pre_s pre 1k
 
-* sense from 125 to 190 ns of every read
+* sense from 25 to 68 ns of every read
 vsae sae_s 0 pwl(
-+ 0n 0 200n 0 3525n 0 3525.2n {vdd} 3590n {vdd} 3590.2n 0 3725n 0
-+ 3725.2n {vdd} 3790n {vdd} 3790.2n 0 3925n 0 3925.2n {vdd} 3990n {vdd}
-+ 3990.2n 0 4125n 0 4125.2n {vdd} 4190n {vdd} 4190.2n 0 4325n 0
-+ 4325.2n {vdd} 4390n {vdd} 4390.2n 0 4525n 0 4525.2n {vdd} 4590n {vdd}
-+ 4590.2n 0 4725n 0 4725.2n {vdd} 4790n {vdd} 4790.2n 0 4925n 0
-+ 4925.2n {vdd} 4990n {vdd} 4990.2n 0 5125n 0 5125.2n {vdd} 5190n {vdd}
-+ 5190.2n 0 5325n 0 5325.2n {vdd} 5390n {vdd} 5390.2n 0 5525n 0
-+ 5525.2n {vdd} 5590n {vdd} 5590.2n 0 5725n 0 5725.2n {vdd} 5790n {vdd}
-+ 5790.2n 0 5925n 0 5925.2n {vdd} 5990n {vdd} 5990.2n 0 6125n 0
-+ 6125.2n {vdd} 6190n {vdd} 6190.2n 0 6325n 0 6325.2n {vdd} 6390n {vdd}
-+ 6390.2n 0 6525n 0 6525.2n {vdd} 6590n {vdd} 6590.2n 0 6600n 0) r=200n
++ 0n 0 200n 0 1345n 0 1345.2n {vdd} 1388n {vdd} 1388.2n 0
++ 1415n 0 1415.2n {vdd} 1458n {vdd} 1458.2n 0 1485n 0 1485.2n {vdd}
++ 1528n {vdd} 1528.2n 0 1555n 0 1555.2n {vdd} 1598n {vdd} 1598.2n 0
++ 1625n 0 1625.2n {vdd} 1668n {vdd} 1668.2n 0 1695n 0 1695.2n {vdd}
++ 1738n {vdd} 1738.2n 0 1765n 0 1765.2n {vdd} 1808n {vdd} 1808.2n 0
++ 1835n 0 1835.2n {vdd} 1878n {vdd} 1878.2n 0 1905n 0 1905.2n {vdd}
++ 1948n {vdd} 1948.2n 0 1975n 0 1975.2n {vdd} 2018n {vdd} 2018.2n 0
++ 2045n 0 2045.2n {vdd} 2088n {vdd} 2088.2n 0 2115n 0 2115.2n {vdd}
++ 2158n {vdd} 2158.2n 0 2185n 0 2185.2n {vdd} 2228n {vdd} 2228.2n 0
++ 2255n 0 2255.2n {vdd} 2298n {vdd} 2298.2n 0 2325n 0 2325.2n {vdd}
++ 2368n {vdd} 2368.2n 0 2395n 0 2395.2n {vdd} 2438n {vdd} 2438.2n 0
++ 2440n 0) r=200n
 rsae sae_s sae 1k
 
-* write from 75 to 190 ns of every write
+* write from 18 to 68 ns of every write
 vwe we_s 0 pwl(
-+ 0n 0 200n 0 275n 0 275.2n {vdd} 390n {vdd} 390.2n 0 475n 0
-+ 475.2n {vdd} 590n {vdd} 590.2n 0 675n 0 675.2n {vdd} 790n {vdd}
-+ 790.2n 0 875n 0 875.2n {vdd} 990n {vdd} 990.2n 0 1075n 0
-+ 1075.2n {vdd} 1190n {vdd} 1190.2n 0 1275n 0 1275.2n {vdd} 1390n {vdd}
-+ 1390.2n 0 1475n 0 1475.2n {vdd} 1590n {vdd} 1590.2n 0 1675n 0
-+ 1675.2n {vdd} 1790n {vdd} 1790.2n 0 1875n 0 1875.2n {vdd} 1990n {vdd}
-+ 1990.2n 0 2075n 0 2075.2n {vdd} 2190n {vdd} 2190.2n 0 2275n 0
-+ 2275.2n {vdd} 2390n {vdd} 2390.2n 0 2475n 0 2475.2n {vdd} 2590n {vdd}
-+ 2590.2n 0 2675n 0 2675.2n {vdd} 2790n {vdd} 2790.2n 0 2875n 0
-+ 2875.2n {vdd} 2990n {vdd} 2990.2n 0 3075n 0 3075.2n {vdd} 3190n {vdd}
-+ 3190.2n 0 3275n 0 3275.2n {vdd} 3390n {vdd} 3390.2n 0 6600n 0) r=200n
++ 0n 0 200n 0 218n 0 218.2n {vdd} 268n {vdd} 268.2n 0
++ 288n 0 288.2n {vdd} 338n {vdd} 338.2n 0 358n 0 358.2n {vdd}
++ 408n {vdd} 408.2n 0 428n 0 428.2n {vdd} 478n {vdd} 478.2n 0
++ 498n 0 498.2n {vdd} 548n {vdd} 548.2n 0 568n 0 568.2n {vdd}
++ 618n {vdd} 618.2n 0 638n 0 638.2n {vdd} 688n {vdd} 688.2n 0
++ 708n 0 708.2n {vdd} 758n {vdd} 758.2n 0 778n 0 778.2n {vdd}
++ 828n {vdd} 828.2n 0 848n 0 848.2n {vdd} 898n {vdd} 898.2n 0
++ 918n 0 918.2n {vdd} 968n {vdd} 968.2n 0 988n 0 988.2n {vdd}
++ 1038n {vdd} 1038.2n 0 1058n 0 1058.2n {vdd} 1108n {vdd} 1108.2n 0
++ 1128n 0 1128.2n {vdd} 1178n {vdd} 1178.2n 0 1198n 0 1198.2n {vdd}
++ 1248n {vdd} 1248.2n 0 1268n 0 1268.2n {vdd} 1318n {vdd} 1318.2n 0
++ 2440n 0) r=200n
 rwe we_s we 1k
 
 * checkerboard data, odd rows high, then the inverse
 vdin din_s 0 pwl(
-+ 0n 0 400n 0 400.2n {vdd} 600n {vdd} 600.2n 0 800n 0
-+ 800.2n {vdd} 1000n {vdd} 1000.2n 0 1200n 0 1200.2n {vdd} 1400n {vdd}
-+ 1400.2n 0 1600n 0 1600.2n {vdd} 1800n {vdd} 1800.2n 0 2000n 0
-+ 2000.2n {vdd} 2200n {vdd} 2200.2n 0 2400n 0 2400.2n {vdd} 2600n {vdd}
-+ 2600.2n 0 2800n 0 2800.2n {vdd} 3000n {vdd} 3000.2n 0 3200n 0
-+ 3200.2n {vdd} 6800n {vdd} 6800.2n 0 7000n 0 7000.2n {vdd} 7200n {vdd}
-+ 7200.2n 0 7400n 0 7400.2n {vdd} 7600n {vdd} 7600.2n 0 7800n 0
-+ 7800.2n {vdd} 8000n {vdd} 8000.2n 0 8200n 0 8200.2n {vdd} 8400n {vdd}
-+ 8400.2n 0 8600n 0 8600.2n {vdd} 8800n {vdd} 8800.2n 0 9000n 0
-+ 9000.2n {vdd} 9200n {vdd} 9200.2n 0 9400n 0 9400.2n {vdd} 9600n {vdd}
-+ 9600.2n 0)
++ 0n 0 270n 0 270.2n {vdd} 340n {vdd} 340.2n 0 410n 0
++ 410.2n {vdd} 480n {vdd} 480.2n 0 550n 0 550.2n {vdd} 620n {vdd}
++ 620.2n 0 690n 0 690.2n {vdd} 760n {vdd} 760.2n 0 830n 0
++ 830.2n {vdd} 900n {vdd} 900.2n 0 970n 0 970.2n {vdd} 1040n {vdd}
++ 1040.2n 0 1110n 0 1110.2n {vdd} 1180n {vdd} 1180.2n 0 1250n 0
++ 1250.2n {vdd} 2510n {vdd} 2510.2n 0 2580n 0 2580.2n {vdd} 2650n {vdd}
++ 2650.2n 0 2720n 0 2720.2n {vdd} 2790n {vdd} 2790.2n 0 2860n 0
++ 2860.2n {vdd} 2930n {vdd} 2930.2n 0 3000n 0 3000.2n {vdd} 3070n {vdd}
++ 3070.2n 0 3140n 0 3140.2n {vdd} 3210n {vdd} 3210.2n 0 3280n 0
++ 3280.2n {vdd} 3350n {vdd} 3350.2n 0 3420n 0 3420.2n {vdd} 3490n {vdd}
++ 3490.2n 0)
 rdin din_s din 1k
 
 .save v(dout) v(xdut.bl0) v(xdut.xsense.vref) v(tc30)
-.tran 5n 13u
+.tran 5n 4.7u
 
 .control
 run
@@ -108,7 +115,7 @@ echo "cap_ff = $&cap_ff"
 * check each read against the pattern written
 * Write accesses 0 to 15 and 32 to 47, read accesses 16 to 31 and 48 to 63.
 let first = 200e-9
-let slot = 200e-9
+let slot = 70e-9
 let half = $&vdd / 2
 let errors = 0
 let margin = 10
@@ -120,8 +127,8 @@ while read lt 32
   let start = first + (32 * pattern + 16 + row) * slot
 
   * take the bit line split before SAE and DOUT after it
-  let tsplit = start + 124e-9
-  let tbit = start + 195e-9
+  let tsplit = start + 24e-9
+  let tbit = start + 69e-9
   * a failed measure keeps its old value, so start each one below any real level
   let bl = -9
   let vref = -9
