@@ -4,6 +4,7 @@
 .include $ROOT/ip/array.spice
 .include $ROOT/ip/tetcap.spice
 .include $ROOT/benches/logic_rtl.spice
+.include $ROOT/benches/logic_reset.inc
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/reset.inc
 .include $ROOT/benches/captrue.inc

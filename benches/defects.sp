@@ -46,8 +46,9 @@ xdut vdd 0 vplate clk rst_n meas start row0 row1 idle idle col0 idle col2 idle i
 + idle idle idle idle dout code0 code1 code2 code3 code4 code5 busy done tsn plate tetcap
 + c0=45 c1=45 c2=15
 
-* The run stops at DONE of the last cell, and 22 us covers five counts with no trip.
-.tran 5n 22u
+* The run stops at DONE of the last cell, and 22 us covers five counts with no trip. The
+* 10 ns step cap gives the same figures as 5 ns at tt and ss.
+.tran 10n 22u
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) v(tc15) v(tc45)
 let measurements = 5
