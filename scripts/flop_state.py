@@ -4,44 +4,85 @@ import argparse
 import re
 import sys
 
-FLOPS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtn_1")
-# slave latch of the kit flop: a_1108_47# follows Q, a_1283_21# drives Q through an inverter
-FOLLOWS_Q = "a_1108_47#"
-DRIVES_Q = "a_1283_21#"
+# The latch that holds with the clock pin low, and the one that is open
+FLOPS = {
+    "sky130_fd_sc_hd__dfrtp_1": ("slave", "master"),
+    "sky130_fd_sc_hd__dfrtn_1": ("master", "slave"),
+}
+GATES = ("sky130_fd_sc_hd__dlclkp_1",)
+
+# inner nodes of the kit cells: the node that takes the stored bit, then its inverse
+LATCHES = {
+    "master": ("a_761_289#", "a_543_47#"),
+    "slave": ("a_1108_47#", "a_1283_21#"),
+    "gate": ("a_642_307#", "a_476_413#"),
+}
+# inverted and buffered clock inside every flop and clock gate
+CLOCK = ("a_27_47#", "a_193_47#")
+# NAND of clock and enable inside a clock gate
+GATE_NAND = "a_957_369#"
 
 
 class StateError(ValueError):
     """A state that the netlist cannot take."""
 
 
-def read_flops(text):
-    """Map each flop's Q net to its instance name."""
+def read_cells(text, names):
+    """Map the output net of each instance of the named cells to its instance name."""
     text = text.replace("\n+", " ")
-    flops = {}
+    cells = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[-1] in FLOPS:
-            flops[fields[-2]] = fields[0]
+        if fields and fields[0].lower().startswith("x") and fields[-1] in names:
+            cells[fields[-2]] = (fields[0], fields[-1])
+    return cells
+
+
+def read_flops(text):
+    """Map each flop's Q net to its instance name and cell."""
+    flops = read_cells(text, FLOPS)
     if not flops:
         raise StateError("the netlist has no kit flip-flops")
     return flops
 
 
-def ic_lines(flops, ones, prefix, high):
-    """.ic lines that set every flop to 0 except the nets in ones."""
-    unknown = sorted(set(ones) - set(flops))
-    if unknown:
-        raise StateError(f"no flip-flop drives {', '.join(unknown)}")
-    settings = []
-    for net, instance in sorted(flops.items()):
-        value = high if net in ones else 0
-        inverse = 0 if net in ones else high
-        settings += [f"v({prefix}.{instance}.{FOLLOWS_Q})={value}",
-                     f"v({prefix}.{instance}.{DRIVES_Q})={inverse}"]
+def settings(flops, gates, ones, open_gates, high):
+    """Node voltages of every flop and clock gate, held and guessed, with the clock low."""
+    for names, kind in ((ones, "flip-flop"), (open_gates, "clock gate")):
+        unknown = sorted(set(names) - set(flops if kind == "flip-flop" else gates))
+        if unknown:
+            raise StateError(f"no {kind} drives {', '.join(unknown)}")
+
+    def level(bit):
+        return high if bit else 0
+
+    held, guessed = [], []
+    for net, (instance, cell) in sorted(flops.items()):
+        bit = net in ones
+        holding, transparent = FLOPS[cell]
+        held += [(instance, node, level(value)) for node, value in zip(LATCHES[holding], (bit, not bit))]
+        guessed += [(instance, node, level(value)) for node, value in zip(LATCHES[transparent], (bit, not bit))]
+        guessed += [(instance, CLOCK[0], high), (instance, CLOCK[1], 0)]
+    for net, (instance, cell) in sorted(gates.items()):
+        enable = net in open_gates
+        guessed += [(instance, node, level(value)) for node, value in zip(LATCHES["gate"], (enable, not enable))]
+        guessed += [(instance, CLOCK[0], high), (instance, CLOCK[1], 0), (instance, GATE_NAND, high)]
+    return held, guessed
+
+
+def card_lines(card, values, prefix):
+    """One SPICE card over several lines, four settings a line."""
+    fields = [f"v({prefix}.{instance}.{node})={value}" for instance, node, value in values]
     lines = []
-    for start in range(0, len(settings), 4):
-        lines.append(("+ " if lines else ".ic ") + " ".join(settings[start:start + 4]))
+    for start in range(0, len(fields), 4):
+        lines.append(("+ " if lines else f"{card} ") + " ".join(fields[start:start + 4]))
     return lines
+
+
+def ic_lines(flops, ones, prefix, high, gates=None, open_gates=()):
+    """.ic lines for the holding latches and .nodeset lines for the open ones."""
+    held, guessed = settings(flops, gates or {}, ones, open_gates, high)
+    return card_lines(".ic", held, prefix) + card_lines(".nodeset", guessed, prefix)
 
 
 def main(argv):
@@ -49,11 +90,15 @@ def main(argv):
     parser.add_argument("netlist")
     parser.add_argument("output")
     parser.add_argument("--prefix", required=True, help="hierarchical name of the logic instance")
-    parser.add_argument("--high", type=float, required=True, help="voltage of a one")
+    parser.add_argument("--high", required=True, help="voltage of a one, a number or a {parameter}")
     parser.add_argument("--one", action="append", default=[], help="Q net of a flop that starts at one")
+    parser.add_argument("--open", action="append", default=[], help="gated clock net whose gate starts enabled")
     parser.add_argument("--count", default="", help="NAME=VALUE: flops NAME_0, NAME_1 and on hold VALUE")
     args = parser.parse_args(argv)
 
+    if not re.fullmatch(r"\d+(\.\d*)?|\{\w+\}", args.high):
+        print(f"flop_state: --high must be a voltage or a {{parameter}}, not {args.high!r}", file=sys.stderr)
+        return 1
     ones = list(args.one)
     if args.count:
         match = re.fullmatch(r"(\w+)=(\d+)", args.count)
@@ -64,15 +109,18 @@ def main(argv):
         ones += [f"{match[1]}_{bit}" for bit in range(value.bit_length()) if value >> bit & 1]
     try:
         with open(args.netlist) as netlist:
-            flops = read_flops(netlist.read())
-        lines = ic_lines(flops, ones, args.prefix, args.high)
+            text = netlist.read()
+        flops = read_flops(text)
+        gates = read_cells(text, GATES)
+        lines = ic_lines(flops, ones, args.prefix, args.high, gates, args.open)
     except (OSError, StateError) as error:
         print(f"flop_state: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as output:
         output.write("* Initial flip-flop state, written by scripts/flop_state.py\n")
         output.write("\n".join(lines) + "\n")
-    print(f"flop_state: {len(ones)} of {len(flops)} flip-flops start at one, written to {args.output}")
+    print(f"flop_state: {len(ones)} of {len(flops)} flip-flops start at one, "
+          f"{len(args.open)} of {len(gates)} clock gates start enabled, written to {args.output}")
     return 0
 
 
