@@ -48,8 +48,8 @@ def read_flops(text):
 
 def settings(flops, gates, ones, open_gates, high):
     """Node voltages of every flop and clock gate, held and guessed, with the clock low."""
-    for names, kind in ((ones, "flip-flop"), (open_gates, "clock gate")):
-        unknown = sorted(set(names) - set(flops if kind == "flip-flop" else gates))
+    for names, cells, kind in ((ones, flops, "flip-flop"), (open_gates, gates, "clock gate")):
+        unknown = sorted(set(names) - set(cells))
         if unknown:
             raise StateError(f"no {kind} drives {', '.join(unknown)}")
 
