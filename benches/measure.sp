@@ -1,6 +1,9 @@
 tetcap measure, gate-level logic
 .csparam half={vdd/2}
 .option klu
+* Go straight to gmin stepping. Direct Newton fails on this deck at every corner, even
+* with every latch of the logic set, and its 100 iterations cost about 16 s at tt.
+.option noopiter
 
 .include pins.inc
 .include captrue.inc
