@@ -37,22 +37,9 @@ xdut vdd 0 vplate clk rst_n meas start idle idle idle idle idle idle idle idle i
 
 .tran 2n 4u
 .control
-* Stop at DONE, then 30 ns later so that the code can be read 20 ns after it. The
-* stop at DONE is set before save to make it breakpoint 1. A run that never reaches DONE
-* ends at 4 us and is not resumed, because resume after the end would run it again.
-stop when v(done) > $&half
 save v(xdut.pvp) v(xdut.trip) v(xdut.mn) v(xdut.dis) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(start) i(vdd) i(vpl) v(tc30)
-run
-
-* continue past DONE
-let last = length(time) - 1
-let donelevel = v(done)
-if donelevel[last] > $&half
-  let tend = time[last] + 30e-9
-  delete 1
-  stop when time > $&tend
-  resume
-end
+let measurements = 1
+.include finish.inc
 
 let tclk0 = 25.1e-9
 let tper = 50e-9

@@ -129,6 +129,15 @@ and so on. The converter now expands buses itself, LSB first.
 **Icarus crash.** Icarus 13 crashed when a queue's size was read inside an automatic task.
 The testbench keeps its queues at module level.
 
+**Count past the trip.** Every measurement counted 64 cycles whatever the cell, so a
+30 fF cell took 76 cycles. COUNT now ends on the edge that judges the first valid trip, and
+DONE follows one cycle later, so a measurement takes 17 + code cycles up to code 59 and 76
+cycles for code 60 or no trip. Only the active bit changes on that edge, as it did at the
+end of a full count, so every control still changes on one decoded bit on each edge. The logic
+bench checks the length of COUNT against the code read, and a START whose synchronized
+edge lands in DONE. With found not cleared, the second measurement now also runs the full
+64 cycles, which the bench reports as a wrong length as well as a wrong code.
+
 ## Benches
 
 **Test-site cell dropped from the netlist.** signoff copies a listed cell with the
@@ -247,6 +256,69 @@ count, the model bench's transistor deck stops on a failed measure and the bench
 an error. signoff does not count that as a caught fault, because the row has no value to
 go from passing to failing. The model bench would need to report a run with no trip as a
 figure (code 63 against the model's code).
+
+**RTL benches biased by their operating point.** d_cosim holds every output at 0 through
+the operating point, so pvp, az and disb, which idle high, were low there. When disb rose
+at the first clock edge, vbn rose 7 mV and took microseconds to recover. The bench-only
+top module benches/logic_cosim.sv now gives these three controls inverted, and a kit
+inverter drives each, so every control sits at its idle level through the operating
+point. The first measurement after the wake then reads higher than before: the wake
+bench's first reading moved from 26.622 to 26.968 at tt and from 33.993 to 34.325 at ss,
+so the old runs still carried the disturbance at START, 2 us after the first edge. With the
+controls at their idle levels, a run that starts awake reads the same as one that
+simulates the wake: 26.967 against 26.968 at tt and 34.317 against 34.325 at ss (code30's
+cell in the model bench against the wake bench's first cell). The RTL benches other than
+the wake bench therefore start awake. The awake top module resets the logic for 1 ps and
+then sets the MEAS synchronizer and the wake timer as the wake leaves them. model's
+code_error went from 0.095 to 0.387 at tt and from 0.126 to 0.427 at ss, because the
+transistors' first reading rose and the model, whose block decks already start settled,
+did not.
+
+**Reading depends on the time since the last DONE.** The steering pair's edges move vbn,
+as the operating point did. With the count ending at the trip, the linearity bench's
+second to ninth cells read 0.40 to 0.46 step higher at tt when each START came 4 us after
+the last (about 2 us after its DONE) than when it came at the first clock after DONE, and
+a cell started with the bias at rest reads like the 4 us cells. In a run of back-to-back
+measurements every cell after the first has the same history, and its readings agree with
+the old benches (which started every 4 us and had a full 64-cycle count) within 0.1 step
+at tt and ss. The first cell of each bench starts at rest and reads 0.14 step (tt) and
+0.18 step (ss) above the old first cell, which moved the linearity bench's INL from 0.063
+to 0.079 step at tt and from 0.060 to 0.132 at ss, with the same calibrated error. The wake
+bench's two cells now differ by 0.35 step at ss (code 34 against 33, so code_delta is 1,
+the row's limit). A repair keeps isum still while the current is steered, with a dump node
+held at MN's auto-zero level, and needs the core to be drawn again. It is listed in
+signoff/pending.
+
+**Tester in the deck.** The linearity, defects and wake benches take START from a small
+XSPICE tester (benches/tester.inc) that registers DONE on the clock, so each cell starts
+at the first clock edge after DONE of the one before, and counts DONE pulses for the
+address. Each run stops 30 ns after the last DONE with ngspice's `stop when` and
+`resume` (benches/finish.inc), with a stop time long enough for every count to run out.
+On the same machine load at tt, linearity took 232 s instead of 638 s, defects 125 s
+instead of 310 s and wake 77 s instead of 110 s.
+
+**Buffers behind d_cosim.** 67 buf_2 cells, 402 transistors, drove every output of the RTL.
+Every control now has a buf_1 (gate loads up to the plate ground switch's 20 um), except
+pvp, az and disb, which have an inverter (inv_2 for the plate switch's 75 um of gate), and
+CODE, BUSY and DONE, which no analog block sees, are read from their bridges. The deck
+has 233 transistors of kit cells instead of 402. The checkerboard's read margin at tt moved
+from 263.1 to 262.9 mV.
+
+**Step cap of 10 ns.** Each RTL deck was run with a 10 ns cap against 5 ns at tt and ss.
+The defects bench gave the same figures at both corners and is kept at 10 ns. The linearity
+bench moved cells by up to 0.033 step and its INL from 0.079 to 0.129 at tt, the wake bench
+moved its settled cell by 0.036 step at ss, and code30 moved 0.005 step at tt with no gain
+in time, because its transient takes about 1.3 ns steps from the clock edges. These keep
+5 ns. A 2 ns cap in the model bench's detector deck with 20 mV steps in its current deck
+moved model_code_frac by 0.020 step with no clear gain, and was not kept.
+
+**No trip read as a failed measure.** The inverted word-line driver leaves the counter with
+no trip, and the measure script's search for the trip's rise failed, which stopped the
+model bench. The script now reads the code first, and a count that the counter ends with
+code 63 gives code_frac 61, the full count of 64 cycles less the latency. With the fault,
+model's code_error is 34.42 at tt, so the row fails and the fault is counted. The trip
+output was high at 6.31e-7 s, just after the plate step, so a test for any high level
+after the step found a trip that never rose.
 
 ## Model
 
@@ -380,14 +452,39 @@ and input pair sit next to the precharge switch. The resolution is 37 mV at tt.
 
 **Slow decision at ss.** At ss, 1.62 V and -40 C one latch output reached only 0.77 V 9 ns
 after SAE, because the stacked pMOS latch loses drive to body effect. The bench holds SAE
-for 60 ns, as the checkerboard bench does with 65 ns. A shorter sense time in normal mode
-would need a faster latch.
+for 60 ns, and the checkerboard bench for 43 ns. A shorter sense time in normal mode would
+need a faster latch.
 
-**Offset from the tail step.** The tail's step at SAE couples through the input device's
-gate-source capacitance onto the bit line (about 15 fF) while VREF has 100 fF, which gives
-a systematic offset toward reading 1 of about 38 mV at tt, 46.5 mV at ff against the row's
-50 mV. Matching the reference side's capacitance to the bit line's, or holding the tail
-near VDD during reset, would reduce it. Neither was tried.
+**Offset from the tail step.** The tail's step at SAE coupled through the input device's
+gate-source capacitance onto the bit line while VREF has 100 fF. A read at tt with the bit
+line 19.6 mV below VREF showed the bit line rise 44 mV and VREF 7 mV while the tail turned
+on, so the two crossed and the latch read 1. The amplifier read a bit line below VREF only
+from 37.1 mV at tt and 46.5 mV at ff. Each input now has a minimum pMOS whose gate is the
+input and whose source and drain sit on SAEB. Its channel empties as the input device's
+fills, so it hands the tail's charge back on both inputs. The smallest difference read
+right is now 0.1 to 6.5 mV of either sign at every corner. The balance includes about
+0.6 fF of wiring from each cancelling device to SAEB, so a change of routing near them
+moves it.
+
+Two other repairs were tried first. Isolation switches on both inputs, opened at SAE with
+the tail delayed by two inverters, left the floating bit line following SAEB and the
+switches' charge, and a 1 never read within 60 mV. A reference input on its own sampled
+28 fF with a half-size dummy on the bit line coupled 1.0 fF of SAEB onto the bit line and
+biased the latch more than 60 mV toward 0. The first routing of the cancelling devices, with
+a column for each stripe, put 0.99 fF of SAEB on each input and over-cancelled to 25 to
+28 mV toward 0. Joining the stripes in metal1 brought it to 0.62 fF.
 
 **Precharge release.** PRE's falling edge moves the bit line by about -60 mV at tt before
 sensing. The resolution is measured after it, but it uses up read margin.
+
+**Checkerboard accesses.** Each access took 200 ns. Waveforms at ss with 200 ns accesses
+gave the time each phase needs: the precharge comes within 1 mV in 11.2 ns, the bit line
+settles to 1 mV 3.3 ns after the word line, the latch decides 10.5 ns after SAE, the cell
+is restored to 2% of VDD 25 ns after SAE, and a write reaches 2% of VDD in 29.3 ns. Each
+phase now gets about 1.5 times its need, and an access takes 70 ns (PRE 1 to 18 ns, word
+line 18 to 63 ns, SAE 25 to 68 ns, WE 18 to 68 ns). The read margin at ss fell from 206 to
+192 mV, because a 1 is written for 45 ns instead of 100 ns.
+
+**Magic DRC notches in the cancelling devices.** The metal1 bar that joins each device's
+stripes left met1.2 notches where it met the generated stripes. The bar now covers the
+stripes from mid-height.
