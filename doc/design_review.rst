@@ -4,8 +4,9 @@ Design review
 The plan of tetcap was reviewed before design work by reviewers who had no part in it. A
 second reading of the plan followed with five more cases. The first cut was then reviewed
 from its netlists, benches and CI run, and the plan for the drawn core was read once more.
-The signed-off meter was reviewed last, from CI runs on 8 and 2 cores, ngspice's own
-accounting of the longest decks and cases that the project does not contain.
+The signed-off meter was reviewed from CI runs on 8 and 2 cores, ngspice's own accounting
+of the longest decks and cases that the project does not contain. The drawn MN blocks were
+reviewed last, with the plan for the early end of the count and the modes.
 The tables keep each fault found, its fix and the test or run in this project that covers
 it. Every bench named here runs in ``signoff run signoff/tetcap.toml`` at the five corners
 unless the row says otherwise.
@@ -290,3 +291,91 @@ Review of the signed-off meter
      - Planned, not built: auto-range, which measures again with 32 units before it
        reports 63 and flags a short only when that finds no trip either.
      - None yet. The logic bench gets the cases with the mode.
+
+Review of the drawn MN blocks and the plan for the modes
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - A 2-core CI run took 7169 s against the 7200 s that a CI run may take. Every RTL
+       deck simulated the bias wake and a first START, every measurement counted 64
+       cycles, 67 kit buf_2 cells drove the RTL's outputs, and the gate-level deck's
+       operating point took 84 s of gmin stepping.
+     - Blocks every landing
+     - The count ends on the cycle that judges the first valid trip. The RTL decks other
+       than the wake bench start awake, a tester in the deck starts each cell at the
+       first clock after DONE, and each run stops 30 ns after its last DONE. buf_1 and
+       inverters drive the controls, and CODE, BUSY and DONE are read from their bridges.
+       The defects bench runs with a 10 ns step cap. The checkerboard's accesses take
+       70 ns. Nodesets on the flip-flops' latches did not remove gmin stepping from the
+       gate-level deck (design notes, Benches).
+     - worst_time (START to DONE of the short, at every corner), the logic bench's check
+       of each measurement's length, and the README's CPU table from the 2-core CI run.
+   * - 23
+     - With the word-line driver inverted no trip comes, the model bench stopped on a
+       failed measure, and the fault was not counted.
+     - Faults check short
+     - A count that the counter ends with no trip reads code 63 and code_frac 61, the
+       full count less the latency. The driver and the fault stay as they are.
+     - wldrv_inverted counted by ``signoff run`` (code_error 34.4 at tt with the fault).
+   * - 24
+     - The sense amplifier read a bit line below VREF only from 37.1 mV (tt) and 46.5 mV
+       (ff), because the tail's turn-on kicked the bit line more than VREF.
+     - Read margin of 3.5 mV at ff
+     - A minimum pMOS on each input, its source and drain on SAEB, hands the tail's charge
+       back on both inputs. The row is tightened to 25 mV.
+     - sense_resolution at most 25 mV at every corner (signoff/sense.toml), each sign
+       printed, and the checkerboard at every corner.
+   * - 25
+     - The sense reference's divider and the warm bias draw about 13 uA in every mode of
+       the host.
+     - Standby current
+     - Planned, not built: a PD pin, and the divider switched by the access.
+     - None yet. Listed in signoff/pending.
+   * - 26
+     - MN's extracted capacitance is 626 fF against about 350 fF in the plan.
+     - Low
+     - The model's parameters and the rows in steps use the extracted figure.
+     - model parameters (mn_capacitance_ff), az_pedestal and noise in steps.
+   * - 27
+     - A divider switched on only while PRE or SAE is high is off while the cell shares
+       its charge, and VREF rises to VPLATE.
+     - Checkerboard would fail
+     - Planned, not built: the divider on from PRE's rise to SAE's fall.
+     - None yet. The checkerboard gets its read margin at SAE with the mode.
+   * - 28
+     - Every d_cosim output is 0 in the operating point, so the first edge that turned disb
+       on moved vbn by 7 mV. An awake start would have read the first cell low.
+     - model_agreement at risk
+     - pvp, az and disb leave the RTL inverted and a kit inverter drives each, so every
+       control is at its idle level through the operating point. The old runs still
+       carried the disturbance at START: the wake bench's first cell moved from 26.62 to
+       26.97 at tt with this change alone. The awake start then reads like the full wake
+       within 0.01 step at tt and ss, and is kept.
+     - code30 and model against the wake bench's first cell at tt and ss (design notes,
+       Benches).
+   * - 29
+     - Faults that patch the bias and the word-line driver would reach no simulation once
+       those blocks are drawn.
+     - Faults uncounted after drawing
+     - Planned, not built: each such fault patches the netlist and the layout script.
+     - None yet. Comes with the drawn bias and driver.
+   * - 30
+     - The idle and standby budgets left out the logic's free-running flip-flops.
+     - Rows met for the wrong reason
+     - Planned, not built: both currents from the gate-level deck, with the clock stopped
+       by PD.
+     - None yet. Listed in signoff/pending.
+   * - 31
+     - The CPU shares left nothing for the modes.
+     - 2-core CI past its budget after the modes
+     - Budgets of 100 CPU-minutes and 3,600 s before the modes, 120 and 4,500 s with them.
+     - The README's CPU table and 2-core wall time.

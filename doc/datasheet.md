@@ -30,16 +30,26 @@ reading. With 24 units a 30 fF cell reads about 26 at the typical corner.
 ## Measurement
 
 Raise MEAS and wait at least 40 clock cycles (2 us) for the detector's bias to wake before
-you raise START. A START that comes earlier is ignored. Every measurement then takes 76
-cycles, 3.80 us at 20 MHz, whatever the cell. BUSY is high from DISCHARGE to the end of
-DONE. DONE rises with the result and stays high, with CODE held, until the next START is
-accepted or MEAS falls. Measurement mode destroys the data of the array, so you must
-rewrite it afterwards. While MEAS is high the sense amplifier's enables are held off, and
-PRE, SAE and WE can stay at any level.
+you raise START. A START that comes earlier is ignored. A measurement ends one cycle after
+the trip is judged, so it takes 17 + code cycles from START to DONE, 0.85 us plus 50 ns a
+code at 20 MHz, for codes up to 59. A count with no trip, from a short or a cell above the
+range, takes 76 cycles (3.80 us), and so does code 60. BUSY is high from DISCHARGE to the
+end of DONE. DONE rises with the result and stays high, with CODE held, until the next
+START is accepted or MEAS falls. You can raise the next START at the first clock after
+DONE. Measurement mode destroys the data of the array, so you must rewrite it afterwards.
+While MEAS is high the sense amplifier's enables are held off, and PRE, SAE and WE can stay
+at any level.
+
+| Cell | Code at tt, 24 units | Cycles | Time, us |
+|---|---|---|---|
+| open | 0 | 17 | 0.85 |
+| 30 fF | 26 | 43 | 2.15 |
+| 50 fF | 43 | 60 | 3.00 |
+| short or above the range | 63 | 76 | 3.80 |
 
 ```
-cycle    0       3      5             10    11                        75     76
-phase    | sync  | DIS  | PRECHARGE   | REL | COUNT, 64 cycles        | DONE |
+cycle    0       3      5             10    11                       16+code 17+code
+phase    | sync  | DIS  | PRECHARGE   | REL | COUNT, code + 5 cycles  | DONE |
 START  _/^^^\_____________________________________________________________________
 BUSY   __________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\___
 word       off   | all  | selected row only                           | off
@@ -55,11 +65,17 @@ DONE   ______________________________________________________________________/^^
 | DISCHARGE | 2 | all word lines on, all bit lines and the plate grounded |
 | PRECHARGE | 5 | the selected cell and MN settle to the trip voltage of the auto-zeroed reference, and the discharge current is steered into MN |
 | RELEASE | 1 | auto-zero opens on the falling clock edge |
-| COUNT | 64 | the plate steps to VPLATE, and the current discharges MN until the detector trips |
+| COUNT | code + 5, at most 64 | the plate steps to VPLATE, and the current discharges MN until the detector trips. The count ends in the cycle in which the trip is judged |
 | DONE | 1 | word lines off, plate back to VPLATE |
 
 The code is the first clock after the trip less a fixed latency of 3 cycles. When no trip
 comes within the 64 cycles of COUNT the code is 63. Codes 61 and 62 are never produced.
+
+A reading depends on the time since the last DONE. The steering pair's edge at DONE
+disturbs the unit bias for a few microseconds, so at tt a cell started at the first clock
+after DONE reads up to 0.46 step lower than one started 2 us or more after it, or after
+MEAS rises. The benches measure every cell but the first at the first clock after DONE.
+Measure the reference cells in the same rhythm as the cells that you calibrate with them.
 
 ## Transfer
 
