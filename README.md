@@ -93,51 +93,62 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit 0592fd3 on this machine, made as a
-2-core machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with an empty
-HOME), with `signoff run` on every configuration of signoff/. Every bench of the whole
-circuit simulates the four drawn blocks (core, switches, detector, sense amplifier) from
-their extracted netlists (Magic, capacitance only) and the bias, word-line drivers, array
-and cells from their schematics, the array with estimated wire loads. The block benches
-contain the drawn blocks named in the Netlist column. The measure bench runs the
-gate-level logic on transistors, and every other bench of the whole circuit runs the RTL
-in d_cosim behind kit buffer cells. The model rows come from the real-number model with
-parameters from block simulations at the same corner, the logic rows from the RTL around
-the model at tt, and the flow rows from the routed logic. The margin is the distance to
-the limit at the worst corner, in the row's unit. signoff's own table labels the rows of
-signoff/tetcap.toml "on the schematic", because some blocks of each bench stay schematics.
+The figures below come from the CI run of commit 8f3f76d on this machine, made as a
+2-core machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with a copy of
+the shared folder beside it and an empty HOME), with `signoff run` on every configuration
+of signoff/. Every bench of the whole circuit simulates the four drawn blocks (core,
+switches, detector, sense amplifier) from their extracted netlists (Magic, capacitance
+only) and the bias, word-line drivers, array and cells from their schematics, the array
+with estimated wire loads. The block benches contain the drawn blocks named in the Netlist
+column. The measure bench runs the gate-level logic on transistors, and every other bench
+of the whole circuit runs the RTL in d_cosim behind kit buffer and inverter cells. The
+model rows come from the real-number model with parameters from block simulations at the
+same corner, the logic rows from the RTL around the model at tt, and the flow rows from the
+routed logic. The margin is the distance to the limit at the worst corner, in the row's
+unit. signoff's own table labels the rows of signoff/tetcap.toml "on the schematic",
+because some blocks of each bench stay schematics.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Margin |
 |---|---|---|---|---|---|---|---|---|
 | Code of a 30 fF cell (measure) | 21 to 29 at tt, 16 to 35 | all four drawn blocks | 26 | 34 | 21 | 27 | 27 | 3 at tt, 1 at ss |
-| INL, 10 to 50 fF, endpoint fit, step | at most 1 | all four drawn blocks | 0.063 | 0.060 | 0.126 | 0.172 | 0.118 | 0.828 at sf |
+| INL, 10 to 50 fF, endpoint fit, step | at most 1 | all four drawn blocks | 0.077 | 0.128 | 0.096 | 0.097 | 0.177 | 0.823 at fs |
 | Calibrated error, share of the limit | at most 1 | all four drawn blocks | 0.38 | 0.30 | 0.24 | 0.30 | 0.38 | 0.62 at tt |
 | Calibrated error, fF (stretch) | at most 1 | all four drawn blocks | 0.77 | 0.61 | 0.48 | 0.60 | 0.77 | 0.23 at tt |
-| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | all four drawn blocks | 0.356 | | | | | 0.644 at tt |
+| Code sigma from mismatch at 30 fF, 30 samples, step | at most 1 | all four drawn blocks | 0.429 | | | | | 0.571 at tt |
 | Code of an open cell | at most 1 | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 1 |
 | Code of a 10 kOhm short | 63 | all four drawn blocks | 63 | 63 | 63 | 63 | 63 | 0 (63 is the top code) |
-| Checkerboard errors, bits | 0 | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 0 (read margin 212 mV at ss) |
-| Measurement time, us | at most 4 | all four drawn blocks | 3.77 | 3.77 | 3.77 | 3.77 | 3.77 | 0.23 at ss |
-| Supply current while measuring, uA | at most 50 at tt | all four drawn blocks | 14.8 | | | | | 35.2 at tt |
+| Checkerboard errors, bits | 0 | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 0 (read margin 192 mV at ss) |
+| Measurement time of a 30 fF cell, us | at most 4 | all four drawn blocks | 2.12 | 2.52 | 1.87 | 2.17 | 2.17 | 1.49 at ss |
+| START to DONE of a 10 kOhm short, us | at most 4 (own row) | all four drawn blocks | 3.80 | 3.80 | 3.80 | 3.80 | 3.80 | 0.20 |
+| Supply current while measuring, uA | at most 50 at tt | all four drawn blocks | 16.0 | | | | | 34.0 at tt |
 | Auto-zero phase margin, degrees | at least 60 | core, detector | 80.8 | 81.0 | 80.9 | 81.7 | 80.0 | 20.0 at fs |
 | Bias loop phase margin, degrees | at least 60 | core, detector | 70.5 | 73.5 | 66.3 | 71.7 | 70.7 | 6.3 at ff |
 | Bias settling after a 10 us supply ramp, us | at most 5 | core | 0.37 | 2.77 | 1.33 | 2.13 | 0.31 | 2.23 at ss |
-| Code noise at 30 fF, estimate from .noise, step | at most 0.3 (own row) | core, detector | 0.156 | 0.172 | 0.134 | 0.183 | 0.135 | 0.117 at sf |
-| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 (own row) | all four drawn blocks | 0.00 | 0.00 | 0.00 | 0.52 | 0.50 | 0.48 at sf |
+| Code noise at 30 fF, estimate from .noise, step | at most 0.3 (own row) | core, detector | 0.156 | 0.172 | 0.135 | 0.184 | 0.135 | 0.116 at sf |
+| Calibrated error of a 45 fF cell in a row with a short, share of the limit | at most 1 (own row) | all four drawn blocks | 0.52 | 0.00 | 0.00 | 0.52 | 0.50 | 0.48 at tt and sf |
 | Plate switch resistance, ohm | at most 100 (own row) | switches (capacitance only) | 16.0 | 55.2 | 11.7 | 21.8 | 11.0 | 44.8 at ss |
-| Code change when started at the minimum wake time | at most 1 (own row) | all four drawn blocks | 0 | 0 | 0 | 0 | 0 | 1 |
-| Model against transistors at 30 fF, step | at most 1 | model and all four drawn blocks | 0.095 | 0.126 | 0.138 | 0.003 | 0.190 | 0.810 at fs |
-| Model INL, 10 to 50 fF in 0.5 fF steps, step | at most 1 (own row) | model | 0.218 | 0.198 | 0.217 | 0.360 | 0.122 | 0.640 at sf |
+| Code change when started at the minimum wake time | at most 1 (own row) | all four drawn blocks | 0 | 1 | 1 | 0 | 1 | 0 at ss, ff and fs |
+| Model against transistors at 30 fF, step | at most 1 | model and all four drawn blocks | 0.384 | 0.417 | 0.392 | 0.433 | 0.362 | 0.567 at sf |
+| Model INL, 10 to 50 fF in 0.5 fF steps, step | at most 1 (own row) | model | 0.225 | 0.200 | 0.218 | 0.360 | 0.126 | 0.640 at sf |
 | Model calibrated error, share of the limit | at most 1 (own row) | model | 0.44 | 0.47 | 0.43 | 0.43 | 0.46 | 0.53 at ss |
-| Failed checks of the logic bench (9,334 checks) | 0 | RTL and model | 0 | | | | | 0 |
+| Failed checks of the logic bench (7,388 checks) | 0 | RTL and model | 0 | | | | | 0 |
 | Unknown outputs after reset, Icarus | 0 | RTL | 0 | | | | | 0 |
 | Routing violations | 0 | routed logic | 0 | | | | | 0 |
-| Setup slack, slow and fast corners, ns | at least 0 | routed logic | 13.14 slow, 14.49 fast | | | | | 13.14 |
-| Hold slack, slow and fast corners, ns | at least 0 | routed logic | 0.329 slow, 0.135 fast | | | | | 0.135 |
+| Setup slack, slow and fast corners, ns | at least 0 | routed logic | 13.25 slow, 14.50 fast | | | | | 13.25 |
+| Hold slack, slow and fast corners, ns | at least 0 | routed logic | 0.387 slow, 0.131 fast | | | | | 0.131 |
 | Code of a 30 fF cell from the core's current (core.toml) | 16 to 35 | core alone | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 2.9 at ss |
 | Plate step's charge into a held MN, step (switches.toml) | at most 0.25 (own row) | switches alone | 0.015 | 0.017 | 0.014 | 0.016 | 0.016 | 0.233 at ss |
 | Charge left on MN when AZ opens, step (detector.toml) | at most 0.25 (own row) | detector and core | 0.130 | 0.159 | 0.087 | 0.125 | 0.139 | 0.091 at ss |
-| Smallest bit-line difference read right, mV (sense.toml) | at most 50 (own row) | sense alone | 37.1 | 27.1 | 46.5 | 34.6 | 38.6 | 3.5 at ff |
+| Smallest bit-line difference read right, either sign, mV (sense.toml) | at most 25 (own row) | sense alone | 4.3 | 6.4 | 6.5 | 4.1 | 5.3 | 18.5 at ff |
+
+The supply current is the average from START to DONE. It rose from 14.8 to 16.0 uA at tt
+because the count now ends at the trip, so the precharge and the steering weigh more in a
+shorter measurement. Several figures moved from the run of 0592fd3 because the benches now
+start from the measurement-mode idle state and measure their cells back to back (design
+notes, Benches): the first cell after rest reads up to 0.35 step higher, which moved the
+model's agreement from about 0.1 to about 0.4 step, the INL at ss from 0.060 to 0.128
+step, and the wake bench's code change to 1 at ss, ff and fs. The mismatch sigma moved from
+0.356 to 0.429 step, and its cause was not studied.
 
 The supply current is judged at tt only, and the other corners are printed. The code noise
 is an estimate from small-signal .noise analyses at the operating points of the measurement,
@@ -151,14 +162,16 @@ The benches print more figures than the rows judge. The true capacitance of the 
 from a kit capacitor in the same run, is 30.0 fF at tt, sf and fs, 35.1 fF at ss and 25.4 fF
 at ff (wake bench). The unit current is 0.90 nA at tt (0.74 to 1.08 nA over corners, startup
 bench). The highest MN voltage after the plate step is 0.63 V (fs), and the checkerboard's
-read margin is 212 mV at its worst (ss). The drawn blocks measure 55.0 x 49.7 um (core),
-84.4 x 28.1 um (switches), 18.3 x 25.8 um (detector) and 70.0 x 46.8 um (sense
-amplifier), each with DRC clean in KLayout and Magic and LVS matched.
+read margin is 192 mV at its worst (ss), 241 to 279 mV at the other corners. The drawn
+blocks measure 55.0 x 49.7 um (core), 84.4 x 28.1 um (switches), 18.3 x 25.8 um
+(detector) and 73.4 x 46.8 um (sense amplifier), each with DRC clean in KLayout and Magic
+and LVS matched.
 
 `make crossings` runs each block's shortest bench at five crossings of the specification's
 ranges, and the linearity bench at two of them, outside CI. Every row holds there
 (doc/crossings.md). At ff, 85 C and 1.62 V the linearity bench gives an INL of 0.33 step and
-a calibrated error of 0.48 fF.
+a calibrated error of 0.48 fF. Those results come from commit 0592fd3. The crossings were not
+run again after the count was made to end at the trip and the benches to start awake.
 
 ## Use
 
@@ -274,70 +287,63 @@ signed off. `make signoff` runs `signoff run` on every configuration of signoff/
 | signoff/core.toml | the drawn core: DRC, LVS, the core bench on its extracted netlist, a layout fault |
 | signoff/switches.toml | the drawn switches: DRC, LVS, plate_coupling, a plate nMOS drawn without its deep n-well |
 | signoff/detector.toml | the drawn detector with the drawn core: DRC, LVS, az_pedestal, an AZ dummy drawn at full length |
-| signoff/sense.toml | the drawn sense amplifier: DRC, LVS, sense_resolution, a reference input drawn at L 0.15 |
+| signoff/sense.toml | the drawn sense amplifier: DRC, LVS, sense_resolution (at most 25 mV, either sign), a reference input drawn at L 0.15 |
 
 Every bench of signoff/tetcap.toml simulates the four drawn blocks from their extracted
 netlists (Magic, capacitance only). signoff/pending lists what is still open, and CI prints
-it. In the CI run of 0592fd3 the four block configurations ended SIGNOFF PASS and
-signoff/tetcap.toml ended SIGNOFF FAIL on its faults check alone: every row was met, the
-bias and logic faults were caught, and the inverting word-line driver was not counted as
-caught. With it, the transistors find no trip in the count, the model bench exits with an
-error instead of a figure, and signoff counts only a row that goes from a value that passes
-to one that fails. That miss is now listed in signoff/pending.
+it. In the CI run of 8f3f76d every configuration ended SIGNOFF PASS, and signoff/tetcap.toml
+counted all three planted faults. With the inverted word-line driver the counter finds no
+trip, the transistor run reads code 63 and code_frac 61, and model_agreement fails with a
+code_error of 27 to 40 steps at the five corners.
 
 ## Run time
 
-The CI run of 0592fd3 was made as a 2-core machine would run it, `taskset -c 0,1 bash
-.ci/run` in a fresh clone with an empty HOME. It took 7169 s of wall time from `make clean`
-to the last verdict, against the 7200 s that a CI run may take. Each bench run is one
-ngspice thread (the flow also runs on one thread), and its time below is the wall time of
-that run (its log's time less its deck's) in that CI run, with both cores busy.
+The CI run of 8f3f76d was made as a 2-core machine would run it, `taskset -c 0,1 bash
+.ci/run` in a fresh clone with a copy of the shared folder beside it and an empty HOME. It
+took 3941 s of wall time from `make clean` to the last verdict (3943 s for the whole
+script), against 3,600 s planned and 4,500 s allowed. All four block configurations and
+signoff/tetcap.toml ended SIGNOFF PASS, with every planted fault counted. Each bench run is
+one ngspice thread (the flow also runs on one thread), and its time below is the wall time
+of that run in that CI run (its log's last write less the log's creation), with both cores
+busy.
 
-| Bench | Solver | Runs | Time of one run, min | CPU-minutes |
-|---|---|---|---|---|
-| measure | KLU | 5 | 6.8 to 11.1 | 43.0 |
-| code30 | KLU | 30 | 1.1 to 1.7 | 40.7 |
-| linearity | KLU | 5 | 6.7 to 8.5 | 38.3 |
-| checkerboard | KLU | 5 | 4.5 to 5.4 | 25.4 |
-| model, fault wldrv_inverted | KLU (detector deck), default (current deck) | 5 | 2.2 to 6.2 | 21.6 |
-| defects | KLU | 5 | 3.3 to 4.4 | 20.2 |
-| model | KLU (detector deck), default (current deck) | 5 | 3.3 to 4.1 | 17.9 |
-| wake | KLU | 5 | 1.3 to 1.4 | 6.7 |
-| noise | default (.noise) | 5 | 0.5 to 0.8 | 3.7 |
-| flow | none | 1 | 2.7 to 2.7 | 2.7 |
-| detector (detector.toml) | KLU | 5 | 0.4 to 0.6 | 2.6 |
-| switches (switches.toml) | KLU | 5 | 0.3 to 0.5 | 1.9 |
-| logic | none (Icarus) | 1 | 1.7 to 1.7 | 1.7 |
-| biasloop, fault bias_miller_zero_missing | default (.ac) | 5 | 0.1 to 0.5 | 1.5 |
-| logic, fault found_not_cleared | none (Icarus) | 1 | 1.4 to 1.4 | 1.4 |
-| sense (sense.toml) | KLU | 5 | 0.2 to 0.3 | 1.4 |
-| biasloop | default (.ac) | 5 | 0.1 to 0.4 | 1.2 |
-| startup | default (KLU fails at ss) | 5 | 0.2 to 0.2 | 0.9 |
-| core (core.toml) | KLU | 5 | 0.1 to 0.2 | 0.7 |
-| azloop | default (.ac) | 5 | 0.1 to 0.3 | 0.7 |
-| plateswitch | default (op) | 5 | 0.0 to 0.0 | 0.0 |
-| Sum | | | | 234.2 |
+| Bench | Solver | Step cap | Runs | Time of one run, min | CPU-minutes |
+|---|---|---|---|---|---|
+| measure | KLU | 2 ns | 5 | 3.15 to 5.16 | 21.0 |
+| checkerboard | KLU | 5 ns | 5 | 2.33 to 3.91 | 16.0 |
+| model, fault wldrv_inverted | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.37 to 3.16 | 14.2 |
+| model | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.28 to 2.77 | 12.7 |
+| linearity | KLU | 5 ns | 5 | 2.26 to 2.64 | 12.3 |
+| code30 | KLU | 5 ns | 30 | 0.26 to 0.38 | 9.8 |
+| defects | KLU | 10 ns | 5 | 1.10 to 1.46 | 6.1 |
+| wake | KLU | 5 ns | 5 | 0.86 to 1.27 | 5.7 |
+| noise | default (.noise) | 1 ns (its ramp) | 5 | 0.69 to 1.08 | 4.5 |
+| flow | none | | 1 | 2.50 | 2.5 |
+| logic, fault found_not_cleared | none (Icarus) | | 1 | 1.94 | 1.9 |
+| detector (detector.toml) | KLU | 0.02 ns | 5 | 0.26 to 0.39 | 1.7 |
+| sense (sense.toml) | KLU | 50 ps | 5 | 0.28 to 0.36 | 1.6 |
+| logic | none (Icarus) | | 1 | 1.51 | 1.5 |
+| biasloop | default (.ac) | | 5 | 0.20 to 0.45 | 1.4 |
+| switches (switches.toml) | KLU | | 5 | 0.21 to 0.29 | 1.3 |
+| biasloop, fault bias_miller_zero_missing | default (.ac) | | 5 | 0.17 to 0.41 | 1.2 |
+| startup | default (KLU fails at ss) | | 5 | 0.14 to 0.21 | 0.8 |
+| azloop | default (.ac) | | 5 | 0.08 to 0.17 | 0.6 |
+| core (core.toml) | KLU | 0.2 ns | 5 | 0.06 to 0.12 | 0.5 |
+| plateswitch | default (op) | | 5 | 0.01 to 0.02 | 0.1 |
+| Sum | | | | | 117.5 |
 
-The budget is 150 CPU-minutes for all bench runs of one CI run, with no run over 8 minutes
-and one measure run at tt alone at most 5 minutes. It is not met. The sum is 234.2, the
-longest run is 11.1 minutes (measure at fs), and one measure run at tt alone takes 6.5
-minutes with KLU. Both misses are listed in signoff/pending.
+The budget is 100 CPU-minutes for all bench runs of one CI run, no run over 6 minutes and
+3,600 s for the 2-core CI run. The longest run is 5.16 minutes (measure at fs), within its
+limit. The sum of 117.5 CPU-minutes and the wall time of 3941 s are not met, and stay in
+signoff/pending. The run of 0592fd3 took 234.2 CPU-minutes and 7169 s. The wall time holds
+more than half the sum because signoff reran the word-line driver fault's five model runs
+one after another (851 s) while the other core finished the two short faults.
 
-ngspice's `rusage all` after the measure deck's run at tt, with the four drawn blocks
-extracted and one other run on the machine, splits it as follows.
-
-| Part | Default solver | KLU |
-|---|---|---|
-| Subcircuit and parameter expansion, s | 7.7 | 7.7 |
-| Netlist parsing, s | 3.0 | 3.0 |
-| Operating point, s (Newton iterations, dynamic gmin stepping) | 279 (893) | 84 (1,052) |
-| Transient, s | 549 | 299 |
-| Whole run, CPU s | 837 | 392 |
-
-Expansion and parsing are a small part. The operating point falls back to gmin stepping,
-and the attempts to start it closer are in doc/design_notes.md (Benches, CI cost). KLU
-leaves the figures as they were in every deck where it is used (same note), and the
-startup and noise benches keep the default solver.
+The largest costs left are the gate-level measure deck, whose operating point still needs
+dynamic gmin stepping (about 100 s of a run at tt), the checkerboard's transient (about
+15,000 time points for its 64 accesses, 207 of its 212 s at tt), and the model bench's
+detector deck (65 to 93 s a run), which runs in the fault's reruns too. The attempts and
+the comparisons behind every step cap are in doc/design_notes.md (Benches).
 
 ## Files
 

@@ -129,7 +129,7 @@ SystemVerilog model, with parameters taken from block simulations at the same co
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 
-<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 0592fd3 -->
+<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 8f3f76d -->
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -139,11 +139,11 @@ this table and redraws the plots from a run folder.
 | main_corners | ff | 21 | code | 16 to 35 | 5 | transistors, extracted core, switches, detector and sense |
 | main_corners | sf | 27 | code | 16 to 35 | 8 | transistors, extracted core, switches, detector and sense |
 | main_corners | fs | 27 | code | 16 to 35 | 8 | transistors, extracted core, switches, detector and sense |
-| inl | tt | 0.0628 | step | at most 1 | 0.9372 | transistors, extracted core, switches, detector and sense |
-| inl | ss | 0.0597 | step | at most 1 | 0.9403 | transistors, extracted core, switches, detector and sense |
-| inl | ff | 0.1259 | step | at most 1 | 0.8741 | transistors, extracted core, switches, detector and sense |
-| inl | sf | 0.1721 | step | at most 1 | 0.8279 | transistors, extracted core, switches, detector and sense |
-| inl | fs | 0.1181 | step | at most 1 | 0.8819 | transistors, extracted core, switches, detector and sense |
+| inl | tt | 0.0772 | step | at most 1 | 0.9228 | transistors, extracted core, switches, detector and sense |
+| inl | ss | 0.1279 | step | at most 1 | 0.8721 | transistors, extracted core, switches, detector and sense |
+| inl | ff | 0.0964 | step | at most 1 | 0.9036 | transistors, extracted core, switches, detector and sense |
+| inl | sf | 0.0966 | step | at most 1 | 0.9034 | transistors, extracted core, switches, detector and sense |
+| inl | fs | 0.1774 | step | at most 1 | 0.8226 | transistors, extracted core, switches, detector and sense |
 | calibrated_error | tt | 0.3846 | of limit | at most 1 | 0.6154 | transistors, extracted core, switches, detector and sense |
 | calibrated_error | ss | 0.3046 | of limit | at most 1 | 0.6954 | transistors, extracted core, switches, detector and sense |
 | calibrated_error | ff | 0.2386 | of limit | at most 1 | 0.7614 | transistors, extracted core, switches, detector and sense |
@@ -154,7 +154,7 @@ this table and redraws the plots from a run folder.
 | calibrated_error_1ff | ff | 0.4773 | fF | at most 1 (stretch) | 0.5227 | transistors, extracted core, switches, detector and sense |
 | calibrated_error_1ff | sf | 0.6 | fF | at most 1 (stretch) | 0.4 | transistors, extracted core, switches, detector and sense |
 | calibrated_error_1ff | fs | 0.7692 | fF | at most 1 (stretch) | 0.2308 | transistors, extracted core, switches, detector and sense |
-| code_sigma | tt, sigma of 30 samples | 0.3557 | step | at most 1 | 0.6443 | transistors, extracted core, switches, detector and sense |
+| code_sigma | tt, sigma of 30 samples | 0.4291 | step | at most 1 | 0.5709 | transistors, extracted core, switches, detector and sense |
 | open_cell | tt | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
 | open_cell | ss | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
 | open_cell | ff | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
@@ -170,12 +170,12 @@ this table and redraws the plots from a run folder.
 | checkerboard | ff | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
 | checkerboard | sf | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
 | checkerboard | fs | 0 | bits | at most 0 | 0 | transistors, extracted core, switches, detector and sense |
-| measure_time | tt | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core, switches, detector and sense |
-| measure_time | ss | 3.765 | us | at most 4 | 0.2346 | transistors, extracted core, switches, detector and sense |
-| measure_time | ff | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core, switches, detector and sense |
-| measure_time | sf | 3.765 | us | at most 4 | 0.2347 | transistors, extracted core, switches, detector and sense |
-| measure_time | fs | 3.765 | us | at most 4 | 0.2348 | transistors, extracted core, switches, detector and sense |
-| supply_current | tt | 14.76 | uA | at most 50 | 35.24 | transistors, extracted core, switches, detector and sense |
+| measure_time | tt | 2.115 | us | at most 4 | 1.885 | transistors, extracted core, switches, detector and sense |
+| measure_time | ss | 2.515 | us | at most 4 | 1.485 | transistors, extracted core, switches, detector and sense |
+| measure_time | ff | 1.865 | us | at most 4 | 2.135 | transistors, extracted core, switches, detector and sense |
+| measure_time | sf | 2.165 | us | at most 4 | 1.835 | transistors, extracted core, switches, detector and sense |
+| measure_time | fs | 2.165 | us | at most 4 | 1.835 | transistors, extracted core, switches, detector and sense |
+| supply_current | tt | 16 | uA | at most 50 | 34 | transistors, extracted core, switches, detector and sense |
 | autozero_stability | tt | 80.84 | deg | at least 60 | 20.84 | transistors, extracted core, switches and detector |
 | autozero_stability | ss | 80.95 | deg | at least 60 | 20.95 | transistors, extracted core, switches and detector |
 | autozero_stability | ff | 80.87 | deg | at least 60 | 20.87 | transistors, extracted core, switches and detector |
@@ -191,71 +191,77 @@ this table and redraws the plots from a run folder.
 | bias_startup | ff | 1.33 | us | at most 5 | 3.67 | transistors, extracted core |
 | bias_startup | sf | 2.13 | us | at most 5 | 2.87 | transistors, extracted core |
 | bias_startup | fs | 0.31 | us | at most 5 | 4.69 | transistors, extracted core |
-| model_agreement | tt | 0.095 | step | at most 1 | 0.905 | model |
-| model_agreement | ss | 0.1255 | step | at most 1 | 0.8745 | model |
-| model_agreement | ff | 0.1383 | step | at most 1 | 0.8617 | model |
-| model_agreement | sf | 0.0033 | step | at most 1 | 0.9967 | model |
-| model_agreement | fs | 0.1902 | step | at most 1 | 0.8098 | model |
+| model_agreement | tt | 0.3836 | step | at most 1 | 0.6164 | model |
+| model_agreement | ss | 0.417 | step | at most 1 | 0.583 | model |
+| model_agreement | ff | 0.3917 | step | at most 1 | 0.6083 | model |
+| model_agreement | sf | 0.4332 | step | at most 1 | 0.5668 | model |
+| model_agreement | fs | 0.362 | step | at most 1 | 0.638 | model |
 | logic_bench | tt | 0 | checks | at most 0 | 0 | RTL with the model |
 | logic_reset | tt | 0 | outputs | at most 0 | 0 | RTL with the model |
 | logic_routing | tt | 0 | violations | at most 0 | 0 | routed logic |
-| logic_setup_slow | tt | 13.14 | ns | at least 0 | 13.14 | routed logic |
-| logic_hold_slow | tt | 0.3287 | ns | at least 0 | 0.3287 | routed logic |
-| logic_setup_fast | tt | 14.49 | ns | at least 0 | 14.49 | routed logic |
-| logic_hold_fast | tt | 0.1349 | ns | at least 0 | 0.1349 | routed logic |
-| model_inl | tt | 0.2181 | step | at most 1 | 0.7819 | model |
-| model_inl | ss | 0.1975 | step | at most 1 | 0.8025 | model |
-| model_inl | ff | 0.2167 | step | at most 1 | 0.7833 | model |
+| logic_setup_slow | tt | 13.25 | ns | at least 0 | 13.25 | routed logic |
+| logic_hold_slow | tt | 0.3866 | ns | at least 0 | 0.3866 | routed logic |
+| logic_setup_fast | tt | 14.5 | ns | at least 0 | 14.5 | routed logic |
+| logic_hold_fast | tt | 0.1305 | ns | at least 0 | 0.1305 | routed logic |
+| model_inl | tt | 0.225 | step | at most 1 | 0.775 | model |
+| model_inl | ss | 0.1996 | step | at most 1 | 0.8004 | model |
+| model_inl | ff | 0.2175 | step | at most 1 | 0.7825 | model |
 | model_inl | sf | 0.36 | step | at most 1 | 0.64 | model |
-| model_inl | fs | 0.1217 | step | at most 1 | 0.8782 | model |
+| model_inl | fs | 0.126 | step | at most 1 | 0.874 | model |
 | model_calibrated_error | tt | 0.4444 | of limit | at most 1 | 0.5556 | model |
 | model_calibrated_error | ss | 0.4722 | of limit | at most 1 | 0.5278 | model |
 | model_calibrated_error | ff | 0.4348 | of limit | at most 1 | 0.5652 | model |
 | model_calibrated_error | sf | 0.4348 | of limit | at most 1 | 0.5652 | model |
 | model_calibrated_error | fs | 0.4615 | of limit | at most 1 | 0.5385 | model |
-| shorted_row | tt | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| shorted_row | tt | 0.5195 | of limit | at most 1 | 0.4805 | transistors, extracted core, switches, detector and sense |
 | shorted_row | ss | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
 | shorted_row | ff | 0 | of limit | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
 | shorted_row | sf | 0.5195 | of limit | at most 1 | 0.4805 | transistors, extracted core, switches, detector and sense |
 | shorted_row | fs | 0.5 | of limit | at most 1 | 0.5 | transistors, extracted core, switches, detector and sense |
+| worst_time | tt | 3.799 | us | at most 4 | 0.2011 | transistors, extracted core, switches, detector and sense |
+| worst_time | ss | 3.799 | us | at most 4 | 0.2011 | transistors, extracted core, switches, detector and sense |
+| worst_time | ff | 3.799 | us | at most 4 | 0.2011 | transistors, extracted core, switches, detector and sense |
+| worst_time | sf | 3.799 | us | at most 4 | 0.2011 | transistors, extracted core, switches, detector and sense |
+| worst_time | fs | 3.799 | us | at most 4 | 0.2011 | transistors, extracted core, switches, detector and sense |
 | plate_switch | tt | 16.02 | ohm | at most 100 | 83.98 | transistors, extracted switches |
 | plate_switch | ss | 55.2 | ohm | at most 100 | 44.8 | transistors, extracted switches |
 | plate_switch | ff | 11.72 | ohm | at most 100 | 88.28 | transistors, extracted switches |
 | plate_switch | sf | 21.85 | ohm | at most 100 | 78.15 | transistors, extracted switches |
 | plate_switch | fs | 10.98 | ohm | at most 100 | 89.02 | transistors, extracted switches |
 | wake_code | tt | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
-| wake_code | ss | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
-| wake_code | ff | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
+| wake_code | ss | 1 | code | at most 1 | 0 | transistors, extracted core, switches, detector and sense |
+| wake_code | ff | 1 | code | at most 1 | 0 | transistors, extracted core, switches, detector and sense |
 | wake_code | sf | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
-| wake_code | fs | 0 | code | at most 1 | 1 | transistors, extracted core, switches, detector and sense |
-| noise | tt | 0.1558 | step | at most 0.3 | 0.1442 | transistors, extracted core, switches, detector and sense |
-| noise | ss | 0.1717 | step | at most 0.3 | 0.1283 | transistors, extracted core, switches, detector and sense |
-| noise | ff | 0.1344 | step | at most 0.3 | 0.1656 | transistors, extracted core, switches, detector and sense |
-| noise | sf | 0.1832 | step | at most 0.3 | 0.1168 | transistors, extracted core, switches, detector and sense |
-| noise | fs | 0.1349 | step | at most 0.3 | 0.1651 | transistors, extracted core, switches, detector and sense |
+| wake_code | fs | 1 | code | at most 1 | 0 | transistors, extracted core, switches, detector and sense |
+| noise | tt | 0.1561 | step | at most 0.3 | 0.1439 | transistors, extracted core, switches, detector and sense |
+| noise | ss | 0.1719 | step | at most 0.3 | 0.1281 | transistors, extracted core, switches, detector and sense |
+| noise | ff | 0.1346 | step | at most 0.3 | 0.1654 | transistors, extracted core, switches, detector and sense |
+| noise | sf | 0.1835 | step | at most 0.3 | 0.1165 | transistors, extracted core, switches, detector and sense |
+| noise | fs | 0.1351 | step | at most 0.3 | 0.1649 | transistors, extracted core, switches, detector and sense |
 
 <!-- end of datasheet table -->
 
-The table above and every plot below come from the CI run of commit 0592fd3 on this
+The table above and every plot below come from the CI run of commit 8f3f76d on this
 machine (`taskset -c 0,1 bash .ci/run` in a fresh clone, `signoff run` on every
 configuration), made with `make datasheet RUN=build/signoff/tetcap NAME="CI run of
-0592fd3"`. The supply current is judged at tt only.
+8f3f76d"`. The supply current is judged at tt only.
 
 ## Drawn blocks
 
 Each drawn block has its own configuration with DRC, LVS and one row on the block alone,
-simulated from its extracted netlist. The figures come from the same CI run.
+simulated from its extracted netlist. The figures come from the same CI run of 8f3f76d.
 
 | Block | Row | Limit | tt | ss | ff | sf | fs | Size, um |
 |---|---|---|---|---|---|---|---|---|
 | core | code of a 30 fF cell from 24 units held at the trip voltage | 16 to 35 | 25.0 | 32.1 | 19.5 | 25.2 | 25.9 | 55.0 x 49.7 |
 | switches | charge of one plate step into MN held at the trip voltage, step | at most 0.25 | 0.015 | 0.017 | 0.014 | 0.016 | 0.016 | 84.4 x 28.1 |
 | detector | charge left on MN when AZ opens, step | at most 0.25 | 0.130 | 0.159 | 0.087 | 0.125 | 0.139 | 18.3 x 25.8 |
-| sense | smallest bit-line difference from VREF read right, mV | at most 50 | 37.1 | 27.1 | 46.5 | 34.6 | 38.6 | 70.0 x 46.8 |
+| sense | smallest bit-line difference from VREF read right, either sign, mV | at most 25 | 4.3 | 6.4 | 6.5 | 4.1 | 5.3 | 73.4 x 46.8 |
 
-The sense amplifier's figure is its systematic offset toward reading a 1, from the tail's
-step coupling onto the bit line. A difference of the other sign is read right from under
-1 mV.
+The sense amplifier's figure is the larger of the smallest differences of each sign that
+it reads right. A minimum pMOS on each input, with its source and drain on SAEB, hands back
+the charge that the tail's turn-on draws through the input pair, so both signs are read
+right from a few millivolts.
 
 ![Core, drawn](core_layout.png)
 

@@ -289,6 +289,43 @@ the row's limit). A repair keeps isum still while the current is steered, with a
 held at MN's auto-zero level, and needs the core to be drawn again. It is listed in
 signoff/pending.
 
+**Gate-level start state clamped at 1.6 V.** awake.ic held each flip-flop's slave latch at
+1.6 V whatever the supply, and the clamps drew 0.74 mA through the latch pull-ups in the
+operating point at tt. It also left free the master of the one falling-edge flip-flop
+(sequencer_az_open, dfrtn_1), which is the latch that holds while CLK is low. The clamps now
+sit at VDD on whichever latch holds at clock low, with nodesets on the open latch, the
+clock nodes and the three clock gates' latches (34 uA in the operating point at tt).
+
+**Gate-level operating point.** Four more attempts were made on the measure deck at tt,
+each with its iterations from `rusage all`. Every latch set from the logic's state, with
+gmin stepping: 1,055 iterations, 98 s (413 at ss, against 1,353 before). The same with
+nodedamping: 1,382 iterations, 197 s. `.option noopiter`, which skips the 100 direct
+Newton iterations that fail at every corner: 954 iterations, 82 s, with the same operating
+point on all 707 printed nodes and the same figures at tt and ss. With gmin stepping,
+source stepping and optran all off, direct Newton stops after 101 iterations with the last
+two iterates of every printed node within 1.3e-10 V, and `where` names no node, so the
+node that blocks it is inside a kit cell. noopiter is kept, and gmin stepping stays.
+
+**Step cap of the gate-level deck.** A 5 ns cap moved idd_ua from 11.17 to 10.27 uA at ss
+(8%) and a 10 ns cap lost DONE at tt, so the measure bench keeps its 2 ns cap.
+
+**CI still over its budget.** The budget is now 100 CPU-minutes of bench runs, no run over
+6 minutes and 3,600 s for the 2-core CI run. The CI run of 8f3f76d spent 117.5 CPU-minutes
+and 3941 s, against 234.2 and 7169 s for 0592fd3, and its longest run took 5.16 minutes.
+Three attempts were recorded in this round. The count ending at the trip, the awake start
+and the tester cut linearity from 638 to 232 s and defects from 310 to 125 s at tt on one
+machine load. Step caps of 10 ns were tried on every RTL deck, the gate-level deck and the
+model's block decks and kept only in defects (above). The gate-level operating point was
+attacked with latch nodesets and noopiter, and still needs gmin stepping (above). The
+checkerboard's 70 ns accesses cut its transient from 13 to 4.7 us, but its run is still
+3.5 minutes at tt, because the transient takes about 15,000 time points. signoff reran
+the word-line driver fault's five model runs one after another, which put 851 s on one
+core at the end of the run.
+
+**Mismatch sigma moved.** code30's sigma over its 30 samples went from 0.356 to 0.429
+step once the samples started awake with the controls at their idle levels. The cause was
+not studied.
+
 **Tester in the deck.** The linearity, defects and wake benches take START from a small
 XSPICE tester (benches/tester.inc) that registers DONE on the clock, so each cell starts
 at the first clock edge after DONE of the one before, and counts DONE pulses for the
