@@ -39,36 +39,8 @@ module tetcap_cosim #(
     logic disb;
     logic reset_n = 1'b1;
 
-    tetcap_logic logic_top (
-        .clk   (clk),
-        .rst_n (rst_n && reset_n),
-        .meas  (meas),
-        .start (start),
-        .row   (row),
-        .col   (col),
-        .wl_req(wl_req),
-        .pre   (pre),
-        .sae   (sae),
-        .we    (we),
-        .trip  (trip),
-        .wl    (wl),
-        .csel  (csel),
-        .blgnd (blgnd),
-        .pgnd  (pgnd),
-        .pvp   (pvp),
-        .az    (az),
-        .azb   (azb),
-        .dis   (dis),
-        .disb  (disb),
-        .pd    (pd),
-        .ven   (ven),
-        .pre_i (pre_i),
-        .sae_i (sae_i),
-        .we_i  (we_i),
-        .code  (code),
-        .busy  (busy),
-        .done  (done)
-    );
+    // Connect every port by name, with the start-up reset added to RST_N
+    tetcap_logic logic_top (.*, .rst_n(rst_n && reset_n));
 
     // Invert the controls that idle high
     // d_cosim holds every output at 0 through the operating point, so a kit inverter
