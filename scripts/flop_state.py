@@ -53,20 +53,19 @@ def settings(flops, gates, ones, open_gates, high):
         if unknown:
             raise StateError(f"no {kind} drives {', '.join(unknown)}")
 
-    def level(bit):
-        return high if bit else 0
+    def latch(instance, name, bit):
+        return [(instance, node, high if value else 0) for node, value in zip(LATCHES[name], (bit, not bit))]
+
+    def clock(instance):
+        return [(instance, CLOCK[0], high), (instance, CLOCK[1], 0)]
 
     held, guessed = [], []
     for net, (instance, cell) in sorted(flops.items()):
-        bit = net in ones
         holding, transparent = FLOPS[cell]
-        held += [(instance, node, level(value)) for node, value in zip(LATCHES[holding], (bit, not bit))]
-        guessed += [(instance, node, level(value)) for node, value in zip(LATCHES[transparent], (bit, not bit))]
-        guessed += [(instance, CLOCK[0], high), (instance, CLOCK[1], 0)]
+        held += latch(instance, holding, net in ones)
+        guessed += latch(instance, transparent, net in ones) + clock(instance)
     for net, (instance, cell) in sorted(gates.items()):
-        enable = net in open_gates
-        guessed += [(instance, node, level(value)) for node, value in zip(LATCHES["gate"], (enable, not enable))]
-        guessed += [(instance, CLOCK[0], high), (instance, CLOCK[1], 0), (instance, GATE_NAND, high)]
+        guessed += latch(instance, "gate", net in open_gates) + clock(instance) + [(instance, GATE_NAND, high)]
     return held, guessed
 
 
