@@ -257,6 +257,11 @@ an error. signoff does not count that as a caught fault, because the row has no 
 go from passing to failing. The model bench would need to report a run with no trip as a
 figure (code 63 against the model's code).
 
+The notes below, from here to the mismatch sigma, give figures from single-bench
+`signoff sim` runs on the commits between 75d64c7 and 8f3f76d, with the four drawn blocks
+extracted and the bias, word-line drivers and array as schematics, unless a note names the
+CI run of 8f3f76d. The sense amplifier's figures are from its own configuration, extracted.
+
 **RTL benches biased by their operating point.** d_cosim holds every output at 0 through
 the operating point, so pvp, az and disb, which idle high, were low there. When disb rose
 at the first clock edge, vbn rose 7 mV and took microseconds to recover. The bench-only
