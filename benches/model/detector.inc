@@ -62,7 +62,7 @@ foreach units 32 24 12
   end
   let charge = cstep * plate_step
   let tstop = t_step + 1.3 * charge / ($units * 0.9e-9) + 300e-9
-  tran 0.5n $&tstop 0 1n
+.include to_trip.inc
   echo "progress: detector run with $units units"
 
   * auto-zero level and the ramp after AZ opens
@@ -101,7 +101,7 @@ foreach step 0 5 10 20 45
   let cell = $step * 1e-15 + 1e-21
   alter cstep = $&cell
   let tstop = t_step + 1.3 * cell * plate_step / 21.6e-9 + 300e-9
-  tran 0.5n $&tstop 0 1n
+.include to_trip.inc
   echo "progress: detector run with a $step fF step"
   meas tran vaz find v(mn) at=$&t_open
   meas tran ttrip when v(trip)=$&half rise=last

@@ -327,6 +327,36 @@ checkerboard's 70 ns accesses cut its transient from 13 to 4.7 us, but its run i
 the word-line driver fault's five model runs one after another, which put 851 s on one
 core at the end of the run.
 
+**Model's detector deck runs to the trip.** Each of the deck's eight transients ran to a
+stop time of 1.3 times the expected count and 300 ns more. Each now stops 30 ns after the
+trip that follows the step (benches/model/to_trip.inc), and the old stop time stays as the
+limit. The eight result lines at tt were the same to the last digit, and the parameters
+that the model bench wrote at tt, ss and ff were identical to those of the CI run of
+8f3f76d. The deck took 47.5 s instead of 62.7 s at tt on one machine load.
+
+**Digital clock for the RTL decks, not kept.** The clock of an RTL deck reaches only
+d_cosim and the tester, so it was tried as a digital d_osc node with edges at 25.2 ns and
+every 50 ns on. On the model's 30 fF transistor run at tt, the time points fell from 1,789
+to 831 and the analysis from 9.5 to 5.2 s, with code_frac 26.9887 against 26.9736. But
+d_cosim's Icarus shim cannot go back in time: ngspice rejected a time point just after a
+clock event, and linearity and defects at tt and ss, wake at ss and the model's transistor
+run at ss stopped with "time reversal in Icarus Shim VPI". The analog clock's breakpoints
+keep the steps short at every edge, which is what costs the time points and what keeps
+d_cosim safe. The change was taken back.
+
+**Gate-level operating point, options.** Six variants of the measure deck at tt, each the
+operating point and one 2 ns step, run at once: the deck as it is, 1,071 iterations with
+gmin stepping; `abstol=1e-11`, 1,071 with gmin stepping; `rshunt=1e12`, 1,125; `rshunt=1e15`,
+1,206; `gminsteps=0`, source stepping in 1,100; `gminsteps=0 srcsteps=10`, source stepping
+failed and gmin stepping took 1,303. None converged by direct Newton, and none was kept.
+
+**Where a run's time goes.** `rusage all` shows that subcircuit and parameter expansion
+is a large share of every run: 15.8 of 28.5 s for a code30 sample at tt on a quiet
+machine (232,569 deck lines), 8 s of the model's 16 s current deck, and 198 s for the
+gate-level deck (639,198 lines) with ten runs sharing the machine, against about 15 s
+alone. The kit's FET models are subcircuits that carry every bin, copied for each device,
+so this cost follows the device count and the machine's memory traffic, not the bench.
+
 **Mismatch sigma moved.** code30's sigma over its 30 samples went from 0.356 to 0.429
 step once the samples started awake with the controls at their idle levels. The cause was
 not studied.
