@@ -336,13 +336,17 @@ that the model bench wrote at tt, ss and ff were identical to those of the CI ru
 
 **Digital clock for the RTL decks, not kept.** The clock of an RTL deck reaches only
 d_cosim and the tester, so it was tried as a digital d_osc node with edges at 25.2 ns and
-every 50 ns on. On the model's 30 fF transistor run at tt, the time points fell from 1,789
+every 25 ns on. On the model's 30 fF transistor run at tt, the time points fell from 1,789
 to 831 and the analysis from 9.5 to 5.2 s, with code_frac 26.9887 against 26.9736. But
-d_cosim's Icarus shim cannot go back in time: ngspice rejected a time point just after a
-clock event, and linearity and defects at tt and ss, wake at ss and the model's transistor
-run at ss stopped with "time reversal in Icarus Shim VPI". The analog clock's breakpoints
-keep the steps short at every edge, which is what costs the time points and what keeps
-d_cosim safe. The change was taken back.
+linearity and defects at tt and ss, wake at ss and the model's transistor run at ss
+stopped with "time reversal in Icarus Shim VPI": each time right after a resume of
+benches/finish.inc, with d_cosim already at the next clock edge and ngspice 0.5 to 5.3 ns
+before it. A breakpoint 0.5 ns before each edge and d_cosim's `irreversible=1` gave the
+same errors at the same times. The checkerboard, which never stops and resumes, ran with
+it at tt and ss with 0 errors and read margins within 0.24 mV, but alone on the machine
+at tt it took 13,750 time points (2,652 rejected) and 141.7 s of analysis, against 15,471
+and 139.1 s with the clock pin. Its time goes to the memory's own edges, not the clock.
+The clock pin stays in every deck.
 
 **Gate-level operating point, options.** Six variants of the measure deck at tt, each the
 operating point and one 2 ns step, run at once: the deck as it is, 1,071 iterations with
