@@ -93,7 +93,7 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit 8f3f76d on this machine, made as a
+The figures below come from the CI run of commit 3d26bb3 on this machine, made as a
 2-core machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with a copy of
 the shared folder beside it and an empty HOME), with `signoff run` on every configuration
 of signoff/. Every bench of the whole circuit simulates the four drawn blocks (core,
@@ -291,59 +291,63 @@ signed off. `make signoff` runs `signoff run` on every configuration of signoff/
 
 Every bench of signoff/tetcap.toml simulates the four drawn blocks from their extracted
 netlists (Magic, capacitance only). signoff/pending lists what is still open, and CI prints
-it. In the CI run of 8f3f76d every configuration ended SIGNOFF PASS, and signoff/tetcap.toml
+it. In the CI run of 3d26bb3 every configuration ended SIGNOFF PASS, and signoff/tetcap.toml
 counted all three planted faults. With the inverted word-line driver the counter finds no
 trip, the transistor run reads code 63 and code_frac 61, and model_agreement fails with a
 code_error of 27 to 40 steps at the five corners.
 
 ## Run time
 
-The CI run of 8f3f76d was made as a 2-core machine would run it, `taskset -c 0,1 bash
-.ci/run` in a fresh clone with a copy of the shared folder beside it and an empty HOME. It
-took 3941 s of wall time from `make clean` to the last verdict (3943 s for the whole
-script), against 3,600 s planned and 4,500 s allowed. All four block configurations and
-signoff/tetcap.toml ended SIGNOFF PASS, with every planted fault counted. Each bench run is
-one ngspice thread (the flow also runs on one thread), and its time below is the wall time
-of that run in that CI run (its log's last write less the log's creation), with both cores
-busy.
+The CI run of 3d26bb3 was made as a 2-core machine would run it, `taskset -c 0,1 bash
+.ci/run` in a fresh clone with a copy of the shared folder beside it and an empty HOME,
+with nothing else running on the machine. It took 3592 s of wall time from `make clean`
+to the last verdict (3593 s for the whole script), against 3,600 s planned and 4,500 s
+allowed. All four block configurations and signoff/tetcap.toml ended SIGNOFF PASS, with
+every planted fault counted, and every row gave the same figure as in the CI run of
+8f3f76d. Each bench run is one ngspice thread (the flow also runs on one thread), and its
+time below is the wall time of that run in that CI run (its log's last write less the
+log's creation), with both cores busy.
 
 | Bench | Solver | Step cap | Runs | Time of one run, min | CPU-minutes |
 |---|---|---|---|---|---|
-| measure | KLU | 2 ns | 5 | 3.15 to 5.16 | 21.0 |
-| checkerboard | KLU | 5 ns | 5 | 2.33 to 3.91 | 16.0 |
-| model, fault wldrv_inverted | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.37 to 3.16 | 14.2 |
-| model | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.28 to 2.77 | 12.7 |
-| linearity | KLU | 5 ns | 5 | 2.26 to 2.64 | 12.3 |
-| code30 | KLU | 5 ns | 30 | 0.26 to 0.38 | 9.8 |
-| defects | KLU | 10 ns | 5 | 1.10 to 1.46 | 6.1 |
-| wake | KLU | 5 ns | 5 | 0.86 to 1.27 | 5.7 |
-| noise | default (.noise) | 1 ns (its ramp) | 5 | 0.69 to 1.08 | 4.5 |
-| flow | none | | 1 | 2.50 | 2.5 |
-| logic, fault found_not_cleared | none (Icarus) | | 1 | 1.94 | 1.9 |
-| detector (detector.toml) | KLU | 0.02 ns | 5 | 0.26 to 0.39 | 1.7 |
-| sense (sense.toml) | KLU | 50 ps | 5 | 0.28 to 0.36 | 1.6 |
-| logic | none (Icarus) | | 1 | 1.51 | 1.5 |
-| biasloop | default (.ac) | | 5 | 0.20 to 0.45 | 1.4 |
-| switches (switches.toml) | KLU | | 5 | 0.21 to 0.29 | 1.3 |
-| biasloop, fault bias_miller_zero_missing | default (.ac) | | 5 | 0.17 to 0.41 | 1.2 |
-| startup | default (KLU fails at ss) | | 5 | 0.14 to 0.21 | 0.8 |
-| azloop | default (.ac) | | 5 | 0.08 to 0.17 | 0.6 |
-| core (core.toml) | KLU | 0.2 ns | 5 | 0.06 to 0.12 | 0.5 |
+| measure | KLU | 2 ns | 5 | 2.84 to 4.72 | 19.1 |
+| checkerboard | KLU | 5 ns | 5 | 2.57 to 3.18 | 14.6 |
+| model, fault wldrv_inverted | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.26 to 3.10 | 13.0 |
+| model | KLU (detector deck), default (current deck) | 1 ns (detector deck) | 5 | 2.16 to 2.72 | 12.2 |
+| linearity | KLU | 5 ns | 5 | 1.90 to 2.64 | 10.8 |
+| code30 | KLU | 5 ns | 30 | 0.26 to 0.41 | 9.1 |
+| defects | KLU | 10 ns | 5 | 1.06 to 1.43 | 6.2 |
+| wake | KLU | 5 ns | 5 | 0.89 to 1.02 | 4.8 |
+| noise | default (.noise) | 1 ns (its ramp) | 5 | 0.69 to 0.97 | 4.1 |
+| flow | none | | 1 | 2.10 | 2.1 |
+| logic, fault found_not_cleared | none (Icarus) | | 1 | 1.82 | 1.8 |
+| detector (detector.toml) | KLU | 0.02 ns | 5 | 0.27 to 0.38 | 1.6 |
+| logic | none (Icarus) | | 1 | 1.53 | 1.5 |
+| sense (sense.toml) | KLU | 50 ps | 5 | 0.24 to 0.27 | 1.3 |
+| switches (switches.toml) | KLU | | 5 | 0.20 to 0.28 | 1.2 |
+| biasloop | default (.ac) | | 5 | 0.13 to 0.30 | 1.1 |
+| biasloop, fault bias_miller_zero_missing | default (.ac) | | 5 | 0.15 to 0.32 | 1.1 |
+| startup | default (KLU fails at ss) | | 5 | 0.14 to 0.17 | 0.8 |
+| azloop | default (.ac) | | 5 | 0.08 to 0.14 | 0.5 |
+| core (core.toml) | KLU | 0.2 ns | 5 | 0.07 to 0.09 | 0.4 |
 | plateswitch | default (op) | | 5 | 0.01 to 0.02 | 0.1 |
-| Sum | | | | | 117.5 |
+| Sum | | | | | 107.3 |
 
 The budget is 100 CPU-minutes for all bench runs of one CI run, no run over 6 minutes and
-3,600 s for the 2-core CI run. The longest run is 5.16 minutes (measure at fs), within its
-limit. The sum of 117.5 CPU-minutes and the wall time of 3941 s are not met, and stay in
-signoff/pending. The run of 0592fd3 took 234.2 CPU-minutes and 7169 s. The wall time holds
-more than half the sum because signoff reran the word-line driver fault's five model runs
-one after another (851 s) while the other core finished the two short faults.
+3,600 s for the 2-core CI run. The longest run is 4.72 minutes (measure at fs), and the
+wall time of 3592 s is 8 s under its limit. The sum of 107.3 CPU-minutes is not met and
+stays in signoff/pending. Between the CI runs of 8f3f76d (117.5 CPU-minutes, 3941 s) and
+3d26bb3 only the model's detector deck changed, so most of the difference is the
+machine's load, and the wall time's margin is smaller than that spread. The run of
+0592fd3 took 234.2 CPU-minutes and 7169 s. The faults took 779 s of the wall time,
+because signoff reran the word-line driver fault's five model runs one after another.
 
 The largest costs left are the gate-level measure deck, whose operating point still needs
-dynamic gmin stepping (about 100 s of a run at tt), the checkerboard's transient (about
-15,000 time points for its 64 accesses, 207 of its 212 s at tt), and the model bench's
-detector deck (65 to 93 s a run), which runs in the fault's reruns too. The attempts and
-the comparisons behind every step cap are in doc/design_notes.md (Benches).
+dynamic gmin stepping, the checkerboard's transient (15,471 time points for its 64
+accesses at tt, 139 s of analysis on a quiet machine), and the expansion of the kit's
+FET subcircuits, which took 11 to 16 s of each RTL deck run at tt on a quiet machine
+before its analysis started. The attempts and the comparisons behind every step cap are in doc/design_notes.md
+(Benches).
 
 ## Files
 

@@ -129,7 +129,7 @@ SystemVerilog model, with parameters taken from block simulations at the same co
 row's unit, positive when the row is met. `make datasheet RUN=build/signoff/tetcap` prints
 this table and redraws the plots from a run folder.
 
-<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 8f3f76d -->
+<!-- datasheet table: printed by scripts/datasheet.py from the CI run of 3d26bb3 -->
 
 | Row | Corner | Value | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -241,15 +241,16 @@ this table and redraws the plots from a run folder.
 
 <!-- end of datasheet table -->
 
-The table above and every plot below come from the CI run of commit 8f3f76d on this
+The table above and every plot below come from the CI run of commit 3d26bb3 on this
 machine (`taskset -c 0,1 bash .ci/run` in a fresh clone, `signoff run` on every
 configuration), made with `make datasheet RUN=build/signoff/tetcap NAME="CI run of
-8f3f76d"`. The supply current is judged at tt only.
+3d26bb3"`. Every row of the table is the same as in the CI run of 8f3f76d, the run
+before it. The supply current is judged at tt only.
 
 ## Drawn blocks
 
 Each drawn block has its own configuration with DRC, LVS and one row on the block alone,
-simulated from its extracted netlist. The figures come from the same CI run of 8f3f76d.
+simulated from its extracted netlist. The figures come from the same CI run of 3d26bb3.
 
 | Block | Row | Limit | tt | ss | ff | sf | fs | Size, um |
 |---|---|---|---|---|---|---|---|---|

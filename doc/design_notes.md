@@ -327,6 +327,14 @@ checkerboard's 70 ns accesses cut its transient from 13 to 4.7 us, but its run i
 the word-line driver fault's five model runs one after another, which put 851 s on one
 core at the end of the run.
 
+**CI run of 3d26bb3.** With nothing else on the machine, the 2-core CI run took 3592 s
+and 107.3 CPU-minutes of bench runs, against 3941 s and 117.5 for 8f3f76d, with every
+row's figure the same. Only the model's detector deck changed between the two (below),
+and the model runs took 25.2 CPU-minutes against 26.9, so most of the difference is the
+machine's load: measure went from 21.0 to 19.1 and the checkerboard from 16.0 to 14.6
+CPU-minutes with the same decks. The wall time met its 3,600 s by 8 s, less than that
+spread, and the sum stays 7.3 CPU-minutes over its budget.
+
 **Model's detector deck runs to the trip.** Each of the deck's eight transients ran to a
 stop time of 1.3 times the expected count and 300 ns more. Each now stops 30 ns after the
 trip that follows the step (benches/model/to_trip.inc), and the old stop time stays as the
