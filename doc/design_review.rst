@@ -6,7 +6,8 @@ second reading of the plan followed with five more cases. The first cut was then
 from its netlists, benches and CI run, and the plan for the drawn core was read once more.
 The signed-off meter was reviewed from CI runs on 8 and 2 cores, ngspice's own accounting
 of the longest decks and cases that the project does not contain. The drawn MN blocks were
-reviewed last, with the plan for the early end of the count and the modes.
+reviewed next, with the plan for the early end of the count and the modes, and the README
+and the datasheet last.
 The tables keep each fault found, its fix and the test or run in this project that covers
 it. Every bench named here runs in ``signoff run signoff/tetcap.toml`` at the five corners
 unless the row says otherwise.
@@ -394,3 +395,22 @@ Review of the drawn MN blocks and the plan for the modes
      - 2-core CI past its budget after the modes
      - Budgets of 100 CPU-minutes and 3,600 s before the modes, 120 and 4,500 s with them.
      - The README's CPU table and 2-core wall time.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The supply current hid the logic's missing junction areas and wire loads, the tables
+       predated the modes, and the INL named no reading order.
+     - Misleads a user
+     - Narrowed in the README and the datasheet.
+     - None, text only.

@@ -97,20 +97,22 @@ calibrate gain and offset.
 
 ## Results
 
-The figures below come from the CI run of commit 3d26bb3 on this machine, made as a
-2-core machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with a copy of
-the shared folder beside it and an empty HOME), with `signoff run` on every configuration
-of signoff/. Every bench of the whole circuit simulates the six drawn blocks (core,
-switches, detector, sense amplifier, bias and the 16 word-line drivers) from their
-extracted netlists (Magic, capacitance only) and the array and cells from their
-schematics, the array with estimated wire loads. The block benches contain the drawn
-blocks named in the Netlist column. The measure bench runs the gate-level logic on transistors, and every other bench
-of the whole circuit runs the RTL in d_cosim behind kit buffer and inverter cells. The
-model rows come from the real-number model with parameters from block simulations at the
-same corner, the logic rows from the RTL around the model at tt, and the flow rows from the
-routed logic. The margin is the distance to the limit at the worst corner, in the row's
-unit. signoff's own table labels the rows of signoff/tetcap.toml "on the schematic",
-because some blocks of each bench stay schematics.
+The figures below come from the CI run of commit 3d26bb3 on this machine, made as a 2-core
+machine would run it (`taskset -c 0,1 bash .ci/run` in a fresh clone with a copy of the
+shared folder beside it and an empty HOME), with `signoff run` on every configuration of
+signoff/. That run predates the modes, auto-range and the drawn bias and word-line driver.
+With them the measure bench of the CI run of b80af54 fails at ss, where it gives no code,
+and at sf, where the 30 fF cell reads 60. Every bench of the whole circuit simulates the
+six drawn blocks (core, switches, detector, sense amplifier, bias and the 16 word-line
+drivers) from their extracted netlists (Magic, capacitance only) and the array and cells
+from their schematics, the array with estimated wire loads. The block benches contain the
+drawn blocks named in the Netlist column. The measure bench runs the gate-level logic on
+transistors, and every other bench of the whole circuit runs the RTL in d_cosim behind kit
+buffer and inverter cells. The model rows come from the real-number model with parameters
+from block simulations at the same corner, the logic rows from the RTL around the model at
+tt, and the flow rows from the routed logic. The margin is the distance to the limit at the
+worst corner, in the row's unit. signoff's own table labels the rows of signoff/tetcap.toml
+"on the schematic", because some blocks of each bench stay schematics.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -145,14 +147,16 @@ because some blocks of each bench stay schematics.
 | Charge left on MN when AZ opens, step (detector.toml) | at most 0.25 (own row) | detector and core | 0.130 | 0.159 | 0.087 | 0.125 | 0.139 | 0.091 at ss |
 | Smallest bit-line difference read right, either sign, mV (sense.toml) | at most 25 (own row) | sense alone | 4.3 | 6.4 | 6.5 | 4.1 | 5.3 | 18.5 at ff |
 
-The supply current is the average from START to DONE. It rose from 14.8 to 16.0 uA at tt
-because the count now ends at the trip, so the precharge and the steering weigh more in a
-shorter measurement. Several figures moved from the run of 0592fd3 because the benches now
-start from the measurement-mode idle state and measure their cells back to back (design
-notes, Benches): the first cell after rest reads up to 0.35 step higher, which moved the
-model's agreement from about 0.1 to about 0.4 step, the INL at ss from 0.060 to 0.128
-step, and the wake bench's code change to 1 at ss, ff and fs. The mismatch sigma moved from
-0.356 to 0.429 step, and its cause was not studied.
+The supply current is the average from START to DONE. The logic is simulated from the kit's
+cell netlists, which carry no junction areas or wire loads, so its share of this figure is
+understated. The figure rose from 14.8 to 16.0 uA at tt because the count now ends at the
+trip, so the precharge and the steering weigh more in a shorter measurement. Several
+figures moved from the run of 0592fd3 because the benches now start from the
+measurement-mode idle state and measure their cells back to back (design notes, Benches):
+the first cell after rest reads up to 0.35 step higher, which moved the model's agreement
+from about 0.1 to about 0.4 step, the INL at ss from 0.060 to 0.128 step, and the wake
+bench's code change to 1 at ss, ff and fs. The mismatch sigma moved from 0.356 to 0.429
+step, and its cause was not studied.
 
 The supply current is judged at tt only, and the other corners are printed. The code noise
 is an estimate from small-signal .noise analyses at the operating points of the measurement,

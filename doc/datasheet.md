@@ -79,7 +79,10 @@ A reading depends on the time since the last DONE. The steering pair's edge at D
 disturbs the unit bias for a few microseconds, so at tt a cell started at the first clock
 after DONE reads up to 0.46 step lower than one started 2 us or more after it, or after
 MEAS rises. The benches measure every cell but the first at the first clock after DONE.
-Measure the reference cells in the same rhythm as the cells that you calibrate with them.
+The INL also depends on the order in which the cells are read, because each reading depends
+on the one before it. The INL figures are for the 10 fF cell read first from rest and the
+others in ascending order at the first clock after DONE. Measure the reference cells in the
+same rhythm as the cells that you calibrate with them.
 
 ## Transfer
 
@@ -283,8 +286,12 @@ this table and redraws the plots from a run folder.
 The table above and every plot below come from the CI run of commit 3d26bb3 on this
 machine (`taskset -c 0,1 bash .ci/run` in a fresh clone, `signoff run` on every
 configuration), made with `make datasheet RUN=build/signoff/tetcap NAME="CI run of
-3d26bb3"`. Every row of the table is the same as in the CI run of 8f3f76d, the run
-before it. The supply current is judged at tt only.
+3d26bb3"`. That run predates the modes, auto-range and the drawn bias and word-line driver.
+With them the measure bench of the CI run of b80af54 fails at ss, where it gives no code,
+and at sf, where the 30 fF cell reads 60. Every row of the table is the same as in the CI
+run of 8f3f76d, the run before it. The supply current is the average from START to DONE
+and is judged at tt only. The logic is simulated from the kit's cell netlists, which carry
+no junction areas or wire loads, so its share of this figure is understated.
 
 ## Drawn blocks
 
@@ -328,7 +335,9 @@ The INL is the fractional code (code_frac) less the line through the 10 and 50 f
 The calibrated error uses the integer codes, with the calibration above on the 15 and
 45 fF cells. Its dashed limit is the larger of 2 fF and 5% of the reading, and the dotted
 line is the 1 fF stretch goal. The lower panel gives the same error as a share of the
-limit. Points are the transistors, lines are the model.
+limit. Points are the transistors, lines are the model. The INL is for the 10 fF cell read
+first from rest and the others in ascending order at the first clock after DONE, and it
+depends on that order (Measurement).
 
 ![Mismatch histogram of a 30 fF cell](histogram.png)
 
